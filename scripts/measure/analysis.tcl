@@ -1,0 +1,104 @@
+# THD, handover steps, phase means and settling time on sampled waveforms
+
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval analysis {}
+
+# THD from harmonics 2 to 5 over one period of frequency starting at start, in dB
+proc analysis::thd_db {times values frequency start {points 4096}} {
+    set period [expr {1.0 / $frequency}]
+    set samples [wave::resample $times $values $start [expr {$start + $period}] $points]
+    set pi [expr {acos(-1)}]
+    set harmonics {}
+    for {set k 1} {$k <= 5} {incr k} {
+        set re 0.0
+        set im 0.0
+        set n 0
+        foreach sample $samples {
+            set angle [expr {2.0 * $pi * $k * $n / $points}]
+            set re [expr {$re + $sample * cos($angle)}]
+            set im [expr {$im - $sample * sin($angle)}]
+            incr n
+        }
+        lappend harmonics [expr {2.0 * hypot($re, $im) / $points}]
+    }
+    set fundamental [lindex $harmonics 0]
+    if {$fundamental <= 0} {
+        error "analysis: no fundamental in the record"
+    }
+    set power 0.0
+    foreach amplitude [lrange $harmonics 1 end] {
+        set power [expr {$power + $amplitude * $amplitude}]
+    }
+    if {$power <= 0} {
+        error "analysis: harmonics are exactly zero, THD undefined"
+    }
+    return [expr {10.0 * log10($power) - 20.0 * log10($fundamental)}]
+}
+
+# For each handover time, the largest |v(t) - v(handover)| within window after it
+proc analysis::handover_steps {times values handovers window} {
+    set steps {}
+    foreach handover $handovers {
+        set before [wave::at $times $values $handover]
+        set worst 0.0
+        foreach t $times v $values {
+            if {$t < $handover} {
+                continue
+            }
+            if {$t > $handover + $window} {
+                break
+            }
+            set step [expr {abs($v - $before)}]
+            if {$step > $worst} {
+                set worst $step
+            }
+        }
+        lappend steps $worst
+    }
+    return $steps
+}
+
+# Mean of values over each interval between successive handovers, leaving out skip after each
+proc analysis::phase_means {times values handovers skip} {
+    set means {}
+    foreach start [lrange $handovers 0 end-1] stop [lrange $handovers 1 end] {
+        lappend means [wave::mean $times $values [expr {$start + $skip}] $stop]
+    }
+    return $means
+}
+
+# Time from start until values stay within tolerance of final for the rest of the record
+proc analysis::settling_time {times values final tolerance start} {
+    set last_out -1
+    foreach t $times v $values {
+        if {$t < $start} {
+            continue
+        }
+        if {abs($v - $final) > $tolerance} {
+            set last_out $t
+        }
+    }
+    set end_value [lindex $values end]
+    if {abs($end_value - $final) > $tolerance} {
+        error "analysis: never settles within $tolerance of $final"
+    }
+    if {$last_out < 0} {
+        return 0.0
+    }
+    return [expr {$last_out - $start}]
+}
+
+# Largest magnitude of a list, an error on an empty one
+proc analysis::worst {values} {
+    if {[llength $values] == 0} {
+        error "analysis: nothing to pick the worst of"
+    }
+    set worst [expr {abs([lindex $values 0])}]
+    foreach value $values {
+        if {abs($value) > $worst} {
+            set worst [expr {abs($value)}]
+        }
+    }
+    return $worst
+}

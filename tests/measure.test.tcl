@@ -1,0 +1,107 @@
+# Measurement code: known answers, both orders of a worst, bad inputs
+
+source [file join $here .. scripts measure analysis.tcl]
+
+# synthetic record: a sine with chosen harmonics, on a non-uniform time grid
+proc synthetic {frequency amplitudes {periods 2} {points 3000}} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    set stop [expr {$periods / double($frequency)}]
+    for {set i 0} {$i <= $points} {incr i} {
+        set fraction [expr {double($i) / $points}]
+        set t [expr {$stop * ($fraction + 0.3 * $fraction * (1 - $fraction))}]
+        set v 1.65
+        set k 1
+        foreach amplitude $amplitudes {
+            set v [expr {$v + $amplitude * sin(2 * $pi * $k * $frequency * $t + 0.1 * $k)}]
+            incr k
+        }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+
+# THD
+lassign [synthetic 20e3 {1.45 0 0.00145}] times values
+check "thd of -60 dB third harmonic" {
+    near [analysis::thd_db $times $values 20e3 50e-6] -60.0 0.1
+}
+lassign [synthetic 20e3 {1.45 0.0029 0}] times values
+check "thd of a doubled second harmonic reads -54 dB" {
+    near [analysis::thd_db $times $values 20e3 50e-6] -53.98 0.1
+}
+lassign [synthetic 20e3 {1.45 0.001 0.001 0.001 0.001}] times values
+check "thd sums harmonics 2 to 5" {
+    near [analysis::thd_db $times $values 20e3 50e-6] [expr {20 * log10(0.002 / 1.45)}] 0.1
+}
+lassign [synthetic 20e3 {1.45 0 0.00145 0 0 0.1}] times values
+check "thd leaves out the sixth harmonic" {
+    near [analysis::thd_db $times $values 20e3 50e-6] -60.0 0.1
+}
+check "thd needs the whole analysed period" {
+    fails_with "*outside the record*" {analysis::thd_db $times $values 20e3 60e-6}
+}
+
+# handover steps: a 2 mV rise 100 ns after the first handover, a 3 mV fall after the second
+set step_times {0 1e-6 1.1e-6 1.2e-6 2e-6 3e-6 3.05e-6 3.2e-6 4e-6}
+set step_values {1.0 1.0 1.002 1.0 1.0 1.0 0.997 1.0 1.0}
+check "handover steps measure each handover" {
+    set steps [analysis::handover_steps $step_times $step_values {1e-6 3e-6} 300e-9]
+    expr {abs([lindex $steps 0] - 0.002) < 1e-9 && abs([lindex $steps 1] - 0.003) < 1e-9}
+}
+check "a step after the window is not counted" {
+    set steps [analysis::handover_steps $step_times $step_values {1.2e-6} 300e-9]
+    expr {[lindex $steps 0] == 0.0}
+}
+
+# phase means: +0.2 mV over one phase, -0.3 mV over the next
+set offset_times {0 1e-6 2.5e-6 2.500001e-6 5e-6}
+set offset_values {0.0002 0.0002 0.0002 -0.0003 -0.0003}
+check "phase means keep their sign" {
+    set means [analysis::phase_means $offset_times $offset_values {0 2.5e-6 5e-6} 0]
+    expr {abs([lindex $means 0] - 0.0002) < 1e-6 && abs([lindex $means 1] + 0.0003) < 1e-6}
+}
+check "worst picks the larger magnitude in either order" {
+    expr {[analysis::worst {0.0002 -0.0003}] == 0.0003 && [analysis::worst {-0.0003 0.0002}] == 0.0003}
+}
+check "worst of nothing fails" {
+    fails_with "*nothing*" {analysis::worst {}}
+}
+
+# settling: an exponential with tau = 1 us from 10 mV to 0, tolerance 0.5 mV -> 1 us * ln(20)
+set settle_times {}
+set settle_values {}
+for {set i 0} {$i <= 2000} {incr i} {
+    set t [expr {$i * 10e-9}]
+    lappend settle_times $t
+    lappend settle_values [expr {1.0 + 0.01 * exp(-$t / 1e-6)}]
+}
+check "settling time of an exponential" {
+    near [analysis::settling_time $settle_times $settle_values 1.0 0.0005 0] [expr {1e-6 * log(20)}] 20e-9
+}
+check "settling counts from the given start" {
+    near [analysis::settling_time $settle_times $settle_values 1.0 0.0005 1e-6] [expr {1e-6 * log(20) - 1e-6}] 20e-9
+}
+check "a record that never settles fails" {
+    fails_with "*never settles*" {analysis::settling_time $settle_times $settle_values 1.0 0.0005 0 ; analysis::settling_time $settle_times $settle_values 0.9 0.0005 0}
+}
+
+# wrdata files
+check "a good file reads" {
+    set table [wave::read [file join $here cases wave_good.txt]]
+    expr {[lindex [wave::column $table v(out)] 1] == 1.651}
+}
+check "a missing file fails" {
+    fails_with "*no waveform file*" {wave::read [file join $here cases no_such_file.txt]}
+}
+check "a garbled value fails" {
+    fails_with "*not a number*" {wave::read [file join $here cases wave_garbled.txt]}
+}
+check "a short row fails" {
+    fails_with "*fields*" {wave::read [file join $here cases wave_short_row.txt]}
+}
+check "a missing column fails" {
+    fails_with "*no column*" {wave::column [wave::read [file join $here cases wave_good.txt]] v(x)}
+}
