@@ -1,0 +1,88 @@
+* danpong bias generator, VDD and VCORE presence detectors
+
+.subckt danpong_bias IREF ENH ENHB VBN VBNC VBP VBPC VMID NOCORE CORE_RST VDD VCORE VSS
+
+* reference branch
+XMref ref_s IREF VSS VSS sg13_hv_nmos w=2u l=4u  $ unit sink, gate at the pin
+XMrefc IREF VBNC ref_s VSS sg13_hv_nmos w=2u l=1u  $ unit cascode
+XMpass VBN ENH IREF VSS sg13_hv_nmos w=1u l=0.45u  $ carries no DC, passes about 0.9 V
+XMbypass IREF ENHB ref_s VSS sg13_hv_nmos w=1u l=0.45u  $ shorts the cascode, XMref is a diode in power-down
+
+* start-up
+* With VBNC at VSS the reference cascode is off and IREF lifts the pin until this
+* follower raises VBNC. Running, its gate sits 0.3 V below its source, so it is off.
+XMstart start_d IREF VBNC VSS sg13_hv_nmos w=1u l=1u  $ follower, off once running
+XMstart_en start_d ENHB VDD VDD sg13_hv_pmos w=1u l=0.4u  $ blocks the follower in power-down
+
+* VBP branch
+XMn2 n2_s VBN VSS VSS sg13_hv_nmos w=2u l=4u  $ unit sink, 2 uA
+XMn2c VBP VBNC n2_s VSS sg13_hv_nmos w=2u l=1u  $ unit cascode
+XMp2c VBP VBPC p2_s VDD sg13_hv_pmos w=8u l=1u  $ unit cascode
+XMp2 p2_s VBP VDD VDD sg13_hv_pmos w=8u l=4u  $ unit source, 2 uA
+
+* VBPC from a replica cascode over a triode device
+XMn4 VBPC VBN VSS VSS sg13_hv_nmos w=2u l=4u  $ 2 uA, no cascode needed here
+XMpc1 VBPC VBPC pc_s VDD sg13_hv_pmos w=8u l=1u  $ replica of the unit pMOS cascode
+XMpc2 pc_s VBPC VDD VDD sg13_hv_pmos w=1u l=1.5u  $ triode, about 0.25 V across
+
+* VBNC from a replica cascode over a triode device
+XMp3 VBNC VBP VDD VDD sg13_hv_pmos w=8u l=4u  $ 2 uA, no cascode needed here
+XMnc1 VBNC VBNC nc_s VSS sg13_hv_nmos w=2u l=1u  $ replica of the unit nMOS cascode
+XMnc2 nc_s VBNC VSS VSS sg13_hv_nmos w=0.5u l=2.5u  $ triode, about 0.25 V across
+
+* VMID, two diodes
+XMp5 VMID VBP VDD VDD sg13_hv_pmos w=8u l=4u  $ 2 uA, no cascode needed here
+XMmid1 VMID VMID mid_s VSS sg13_hv_nmos w=8u l=1u  $ wide, moderate inversion puts VMID near 1.45 V
+XMmid2 mid_s mid_s VSS VSS sg13_hv_nmos w=8u l=1u  $ as XMmid1
+
+* power-down clamps
+XMoff_vbn VBN ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ clamps, small against the decoupling
+XMoff_vbnc VBNC ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ as XMoff_vbn
+XMoff_vmid VMID ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ as XMoff_vbn
+XMoff_vbp VBP ENH VDD VDD sg13_hv_pmos w=2u l=0.4u  $ twice the nMOS clamps for equal strength
+XMoff_vbpc VBPC ENH VDD VDD sg13_hv_pmos w=2u l=0.4u  $ as XMoff_vbp
+
+* decoupling
+XCvbn VBN VSS cap_cmim w=18u l=18u  $ 0.5 pF
+XCvbnc VBNC VSS cap_cmim w=18u l=18u  $ 0.5 pF
+XCvbp VBP VDD cap_cmim w=18u l=18u  $ 0.5 pF
+XCvbpc VBPC VDD cap_cmim w=18u l=18u  $ 0.5 pF
+XCvmid VMID VSS cap_cmim w=25u l=25u  $ 1 pF
+
+* VCORE presence, VDD domain
+* The pull-up is a 400 um long pMOS pair of about 75 nA. The detector must beat it at
+* VCORE = 1.0 V in ss_cold and lose to it at 0.5 V in ff_hot.
+XMdet core_n VCORE VSS VSS sg13_hv_nmos w=1u l=10u  $ sets the threshold near 0.7 V at tt
+XMleak1 leak_1 VSS VDD VDD sg13_hv_pmos w=0.3u l=200u  $ with the next, about 75 nA
+XMleak2 core_n VSS leak_1 VDD sg13_hv_pmos w=0.3u l=200u  $ as XMleak1
+XMnc_p1 core_b core_n VDD VDD sg13_hv_pmos w=0.3u l=4u  $ long, limits crowbar while core_n is slow
+XMnc_n1 core_b core_n VSS VSS sg13_hv_nmos w=0.3u l=2u  $ long, limits crowbar while core_n is slow
+XMnc_p2 NOCORE core_b VDD VDD sg13_hv_pmos w=4u l=0.4u  $ drives seven driver channels
+XMnc_n2 NOCORE core_b VSS VSS sg13_hv_nmos w=2u l=0.45u  $ as XMnc_p2
+
+* bias-running flag, VCORE domain
+* off_n is left floating while ENH is high and VBN has not risen yet, which lasts
+* only until the bias starts.
+XMoff_p off_n ENH VCORE VCORE sg13_hv_pmos w=1u l=0.4u  $ hv gate for ENH, on with only VCORE across
+XMoff_n1 off_n ENH off_s VSS sg13_hv_nmos w=1u l=0.45u  $ hv gate for ENH, small
+XMoff_n2 off_s VBN VSS VSS sg13_hv_nmos w=1u l=4u  $ half a unit sink, conducts once VBN is up
+XMrun_p run off_n VCORE VCORE sg13_lv_pmos w=1u l=0.13u  $ logic size
+XMrun_n run off_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ logic size
+
+* VCORE power-on delay
+* The delay starts when NOCORE falls, because NOCORE holds the capacitor empty.
+XMpor_p por VSS VCORE VCORE sg13_lv_pmos w=0.15u l=20u  $ about 0.2 uA, so 1 pF reaches VCORE/2 after 1.5 us or more
+XCpor por VSS cap_cmim w=25u l=25u  $ 1 pF
+XMpor_clr por NOCORE VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum, empties the delay while VCORE is absent
+XMpor_p1 por_b por VCORE VCORE sg13_lv_pmos w=0.3u l=1u  $ long, limits crowbar during the slow ramp
+XMpor_n1 por_b por VSS VSS sg13_lv_nmos w=0.15u l=2u  $ long, limits crowbar during the slow ramp
+XMpor_p2 por_ok por_b VCORE VCORE sg13_lv_pmos w=1u l=0.13u  $ logic size
+XMpor_n2 por_ok por_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ logic size
+
+* CORE_RST = not (run and por_ok)
+XMrst_p1 CORE_RST run VCORE VCORE sg13_lv_pmos w=1u l=0.13u  $ logic size
+XMrst_p2 CORE_RST por_ok VCORE VCORE sg13_lv_pmos w=1u l=0.13u  $ logic size
+XMrst_n1 CORE_RST run rst_s VSS sg13_lv_nmos w=1u l=0.13u  $ logic size, doubled for the stack
+XMrst_n2 rst_s por_ok VSS VSS sg13_lv_nmos w=1u l=0.13u  $ logic size, doubled for the stack
+
+.ends danpong_bias

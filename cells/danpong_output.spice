@@ -1,0 +1,60 @@
+* danpong output stage: class-AB adaptive-biasing transconductor, Miller network, VZ buffer
+
+.subckt danpong_output X OUT VZ VMID ENH ENHB RELH RELHB VBN VBNC VBP VBPC VDD VSS
+
+* input pair, X side drives the sink, VMID side the source
+XM1 P1 X TAIL VSS sg13_hv_nmos w=120u l=0.5u ng=12
+XM2 P2 VMID TAIL VSS sg13_hv_nmos w=120u l=0.5u ng=12
+XMT TAIL VBN VSS VSS sg13_hv_nmos w=24u l=4u ng=2
+
+* pMOS branch loads and 10x source device
+XMP1 P1 P1 VDD VDD sg13_hv_pmos w=12u l=0.4u ng=8
+XMP2 P2 P2 VDD VDD sg13_hv_pmos w=12u l=0.4u ng=8
+XMPO OUT P2 VDD VDD sg13_hv_pmos w=120u l=0.4u ng=80
+
+* X-side current folded down to the 10x sink device
+XMP1C N1 P1 VDD VDD sg13_hv_pmos w=10.5u l=0.4u ng=7
+XMN1 N1 N1 VSS VSS sg13_hv_nmos w=12u l=0.7u ng=8
+XMNO OUT N1 VSS VSS sg13_hv_nmos w=120u l=0.7u ng=80
+
+* adaptive bias: A = (1/8)(4) = 0.5 times |I1 - I2| into the tail
+XMP2C N2 P2 VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+XMN2 N2 N2 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMS1P S1 P1 VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+XMS1N S1 N2 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMD1 S1 S1 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMA1 TAIL S1 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
+XMS2P S2 P2 VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+XMS2N S2 N1 VSS VSS sg13_hv_nmos w=1.7u l=0.7u
+XMD2 S2 S2 VSS VSS sg13_hv_nmos w=1u l=0.5u
+XMA2 TAIL S2 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
+
+* output devices off unless ENH and RELH
+XMOFFP1 P2 ENH VDD VDD sg13_hv_pmos w=4u l=0.4u
+XMOFFP2 P2 RELH VDD VDD sg13_hv_pmos w=4u l=0.4u
+XMOFFN1 N1 ENHB VSS VSS sg13_hv_nmos w=4u l=0.45u
+XMOFFN2 N1 RELHB VSS VSS sg13_hv_nmos w=4u l=0.45u
+
+* X held at VMID until release
+XMCLN1 X ENHB VMID VSS sg13_hv_nmos w=2u l=0.45u
+XMCLN2 X RELHB VMID VSS sg13_hv_nmos w=2u l=0.45u
+XMCLP1 X ENH VMID VDD sg13_hv_pmos w=2u l=0.4u
+XMCLP2 X RELH VMID VDD sg13_hv_pmos w=2u l=0.4u
+
+* Miller network
+XRZ X CZ VSS rppd w=1u l=2u
+XCC CZ OUT cap_cmim w=57.7u l=57.7u
+
+* VZ buffer
+XMZA ZD X ZT VSS sg13_hv_nmos w=40u l=2u ng=4
+XMZB VZ VZ ZT VSS sg13_hv_nmos w=40u l=2u ng=4
+XMZT ZT VBN VSS VSS sg13_hv_nmos w=10u l=4u
+XMZPD ZD ZD VDD VDD sg13_hv_pmos w=4u l=4u
+XMZPO VZ ZD VDD VDD sg13_hv_pmos w=4u l=4u
+XMZOFF VZ ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* wire loads
+Cwire_x X VSS 30f
+Cwire_out OUT VSS 50f
+
+.ends danpong_output
