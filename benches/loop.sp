@@ -1,0 +1,74 @@
+danpong loop: follower loop gain of either half, switches static, 0.1 V to VDD - 0.1 V
+.include ../cells/danpong_half.spice
+.include ../cells/danpong_core.spice
+
+VDD vdd 0 {vdd}
+VCORE vcore 0 {vcore}
+VIREF viref 0 {vdd}
+IREF viref iref 2u
+
+* static phases: half A carries the signal, half B zeroes (swapped by alter below)
+VPH1 ph1 0 0
+VPH2 ph2 0 {vcore}
+VPH3 ph3 0 0
+VPH4 ph4 0 {vcore}
+VREL rel 0 {vcore}
+VEN en 0 {vcore}
+
+VIN inp 0 {vdd/2}
+XDUT inp inn out iref ph1 ph2 ph3 ph4 rel en core_rst vdd vcore 0 danpong_core
+
+RLOAD out mid 10k
+CLOAD out mid 50p
+VMIDL mid 0 {vdd/2}
+
+* loop broken at INN: closed for DC through LBREAK, AC injected through CBREAK
+LBREAK out inn 1k
+CBREAK inn inj 1k
+VINJ inj 0 dc 0 ac 1
+
+.control
+let pm_worst = 1000
+let fu_worst = 1e12
+let points = 0
+let expected = 0
+foreach half 1 2
+  if $half = 2
+    alter vph1 dc = $&vcore_param
+    alter vph2 dc = 0
+    alter vph3 dc = $&vcore_param
+    alter vph4 dc = 0
+  end
+  let cm = 0.1
+  while cm < vdd_param - 0.05
+    alter vin dc = $&cm
+    ac dec 40 1k 100meg
+    let gain = -v(out)/v(inn)
+    let mag = db(gain)
+    let phase = 180 + cph(gain)*180/pi
+    meas ac fu when mag=0 fall=1
+    meas ac pm find phase when mag=0 fall=1
+    let fu_mhz = fu/1e6
+    echo "half $half cm $&cm V: fu $&fu_mhz MHz, margin $&pm deg"
+    if pm < pm_worst
+      let pm_worst = pm
+    end
+    if fu_mhz < fu_worst
+      let fu_worst = fu_mhz
+    end
+    let points = points + 1
+    let cm = cm + 0.1
+    let expected = expected + 1
+  end
+end
+* a failed meas keeps its old value, so every point must have printed fresh figures
+if points = expected
+  echo "points = $&points"
+  echo "phase_margin_deg = $&pm_worst"
+  echo "unity_gain_mhz = $&fu_worst"
+end
+rusage all
+.endc
+.csparam vdd_param={vdd}
+.csparam vcore_param={vcore}
+.end

@@ -1,0 +1,56 @@
+danpong powerdown: supply current and output pin current in power-down, clock running
+.include ../cells/danpong.spice
+
+VDD vdd 0 {vdd}
+VCORE vcore 0 {vcore}
+VIREF viref 0 {vdd}
+IREF viref iref 2u
+
+VIN vin 0 {vdd/2}
+RIN vin inp 1k
+
+VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
+RCLK clk_src clk 100
+VPD pd 0 {vcore}
+
+* the output pin current is sensed alone, apart from the load and the forcing source
+XDUT inp out_pin out_pin iref clk pd ready vdd vcore 0 danpong
+VSENSE out_pin out 0
+RLOAD out mid 10k
+CLOAD out mid 50p
+VMIDL mid 0 {vdd/2}
+RFORCE out force 1e12
+VFORCE force 0 0
+
+.tran 5n 6u
+.options method=gear
+
+.control
+* with the load only: the supply current over the last four clock periods
+run
+meas tran vdd_avg avg i(vdd) from=3.5u to=6u
+meas tran core_avg avg i(vcore) from=3.5u to=6u
+let current_ua = -(vdd_avg + core_avg)*1e6
+let vdd_ua = -vdd_avg*1e6
+let core_ua = -core_avg*1e6
+meas tran load_pin avg i(vsense) from=3.5u to=6u
+
+* OUT forced to each rail
+alter rforce = 1m
+run
+meas tran low_pin avg i(vsense) from=3.5u to=6u
+alter vforce dc = $&vdd_param
+run
+meas tran high_pin avg i(vsense) from=3.5u to=6u
+let leakage = max(abs(low_pin), abs(high_pin))
+let leakage = max(leakage, abs(load_pin))
+let out_leakage_ua = leakage*1e6
+
+echo "current_ua = $&current_ua"
+echo "vdd_current_ua = $&vdd_ua"
+echo "vcore_current_ua = $&core_ua"
+echo "out_leakage_ua = $&out_leakage_ua"
+rusage all
+.endc
+.csparam vdd_param={vdd}
+.end

@@ -1,0 +1,55 @@
+danpong startup: bias currents from each supply order and from PD release after a CLK edge
+.include ../cells/danpong.spice
+
+* ramp starts; case 1 is VDD first
+.param vdd_start=0 core_start=2u pd_fall=0 pd_high=0
+VDD vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd})
+VCORE vcore 0 pwl(0 0 {core_start} 0 {core_start+1u} {vcore})
+VIREF viref 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd})
+IREF viref iref 2u
+
+VIN vin 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd/2})
+RIN vin inp 1k
+
+* CLK rises at 100 ns + k * 625 ns; case 3 drops PD 5 ns after the edge at 2.6 us
+VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
+RCLK clk_src clk 100
+VPD pd_src 0 pwl(0 {pd_high*vcore} {pd_fall} {pd_high*vcore} {pd_fall+1n} 0)
+RPD pd_src pd 100
+
+XDUT inp out out iref clk pd ready vdd vcore 0 danpong
+RLOAD out mid 10k
+CLOAD out mid 50p
+EMID mid 0 vdd 0 0.5
+
+* unit probes on the distributed bias: 2 uA each once settled
+XPROBEN drain_n xdut.xcore.vbn 0 0 sg13_hv_nmos w=2u l=4u
+VPROBEN vdd drain_n 0
+XPROBEP drain_p xdut.xcore.vbp vdd vdd sg13_hv_pmos w=8u l=4u
+VPROBEP drain_p 0 0
+
+.tran 2n 10u
+.options method=gear
+.save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+run
+wrdata startup_vdd_first.txt i(vproben) i(vprobep)
+alterparam vdd_start=2u
+alterparam core_start=0
+reset
+run
+wrdata startup_core_first.txt i(vproben) i(vprobep)
+alterparam vdd_start=0
+alterparam core_start=0
+alterparam pd_high=1
+alterparam pd_fall=2.705u
+reset
+run
+wrdata startup_pd_release.txt i(vproben) i(vprobep)
+rusage all
+.endc
+.end

@@ -1,0 +1,37 @@
+danpong wakeup: supply ramp with PD high, then power-down release to a settled output
+.include ../cells/danpong.spice
+
+* supplies ramp together in 1 us, PD held high until 4 us
+VDD vdd 0 pwl(0 0 1u {vdd})
+VCORE vcore 0 pwl(0 0 1u {vcore})
+VIREF viref 0 pwl(0 0 1u {vdd})
+IREF viref iref 2u
+
+VIN vin 0 pwl(0 0 1u {vdd/2})
+RIN vin inp 1k
+
+VCLK clk_src 0 pulse(0 {vcore} 1.1u 1n 1n 311.5n 625n)
+RCLK clk_src clk 100
+VPD pd_src 0 pwl(0 0 1u {vcore} 4u {vcore} 4.001u 0)
+RPD pd_src pd 100
+
+* the output pin current is sensed to show the output stays undriven until release
+XDUT inp out_pin out_pin iref clk pd ready vdd vcore 0 danpong
+VSENSE out_pin out 0
+RLOAD out mid 10k
+CLOAD out mid 50p
+EMID mid 0 vdd 0 0.5
+
+.tran 2n 36u
+.options method=gear
+.save v(inp) v(out) v(ready) v(pd) i(vsense) v(vdd)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata wakeup.txt v(inp) v(out) v(ready) v(pd) i(vsense)
+rusage all
+.endc
+.end

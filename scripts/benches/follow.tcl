@@ -1,0 +1,41 @@
+# follow bench: error, handovers and handover steps over two cycles after release
+
+source [file join [file dirname [info script]] .. measure analysis.tcl]
+source [file join [file dirname [info script]] common.tcl]
+
+set table [wave::read [file join [bench::dir] follow.txt]]
+set times [wave::column $table time]
+set inp [wave::column $table v(inp)]
+set out [wave::column $table v(out)]
+set ready [wave::column $table v(ready)]
+set phase [wave::column $table v(xdut.xcore.ph2h)]
+set vdd [lindex [wave::column $table v(vdd)] 0]
+
+# the window opens at the first handover after READY and spans two ping-pong cycles
+set released [bench::first [wave::crossings $times $ready [expr {[bench::vcore] / 2}] rise] "READY never rose"]
+set edges {}
+foreach edge [wave::crossings $times $phase [expr {$vdd / 2}]] {
+    if {$edge > $released} {
+        lappend edges $edge
+    }
+}
+set start [bench::first $edges "no handover after READY"]
+set stop [expr {$start + 10e-6}]
+if {$stop > [lindex $times end]} {
+    error "follow: the record ends before two cycles after the first handover"
+}
+
+set handovers {}
+foreach edge $edges {
+    if {$edge >= $start && $edge < $stop} {
+        lappend handovers $edge
+    }
+}
+set error [wave::max_difference $times $out $inp $start $stop]
+set steps [analysis::handover_steps $times $out $handovers 300e-9]
+
+bench::figure released_us [expr {$released * 1e6}]
+bench::figure error_mv [expr {$error * 1e3}]
+bench::figure handovers [llength $handovers]
+bench::figure handover_step_mv [expr {[analysis::worst $steps] * 1e3}]
+bench::analysis_time
