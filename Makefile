@@ -1,0 +1,51 @@
+# danpong: sequencer netlists, typical benches, tests and sign-off
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK := ihp-sg13g2
+export TMPDIR ?= /tmp
+
+CONFIG := signoff/danpong.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCHES := follow supply powerdown wakeup startup loop autozero output_loop noise thd offset
+TOOLS := ngspice yosys iverilog vvp tclsh signoff
+
+.PHONY: all tools sequencer benches test selftest signoff pending wakeup-ic clean
+
+all: benches
+
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice || { echo "missing kit: $(PDK_ROOT)/ihp-sg13g2"; exit 1; }
+
+sequencer: tools
+	tclsh scripts/build_sequencer.tcl
+
+benches: sequencer
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+
+selftest: tools
+	tclsh tests/run.tcl
+
+signoff: sequencer
+	@for config in $(CONFIGS); do \
+	  signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+test: selftest signoff pending
+
+# D4: wake-up from offset capacitors charged to 0 V and to VDD, outside CI
+wakeup-ic: sequencer
+	tclsh scripts/wakeup_ic.tcl
+
+clean:
+	rm -rf build
