@@ -2,19 +2,20 @@ danpong follow: whole circuit as a unity-gain follower at mid-supply, from power
 .include ../cells/danpong.spice
 
 * supplies
-VDD vdd 0 {vdd}
-VCORE vcore 0 {vcore}
-VIREF viref 0 {vdd}
-IREF viref iref 2u
+* The run starts from 0 V everywhere: the supplies ramp in 1 us with PD high.
+VDD vdd 0 pwl(0 0 1u {vdd})
+VCORE vcore 0 pwl(0 0 1u {vcore})
+VIREF viref 0 pwl(0 0 1u {vdd})
+IREF viref iref pwl(0 0 1u 2u)
 
 * input at mid-supply through 1 kOhm
-VIN vin 0 {vdd/2}
+VIN vin 0 pwl(0 0 1u {vdd/2})
 RIN vin inp 1k
 
 * clock 1.6 MHz and power-down through 100 Ohm, 1 ns edges
 VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
 RCLK clk_src clk 100
-VPD pd_src 0 pwl(0 {vcore} 2u {vcore} 2.001u 0)
+VPD pd_src 0 pwl(0 0 1u {vcore} 3u {vcore} 3.001u 0)
 RPD pd_src pd 100
 
 XDUT inp out out iref clk pd ready vdd vcore 0 danpong
@@ -22,9 +23,9 @@ XDUT inp out out iref clk pd ready vdd vcore 0 danpong
 * load
 RLOAD out mid 10k
 CLOAD out mid 50p
-VMIDL mid 0 {vdd/2}
+VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
-.tran 2n 30u
+.tran 2n 30u uic
 .options method=gear reltol=1e-4
 .save v(inp) v(out) v(ready) v(xdut.xcore.ph2h) v(xdut.xcore.ph3h)
 

@@ -22,6 +22,14 @@ RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 {vdd/2}
 
+* The offset capacitors of the half in the signal path float for DC. In a run they hold
+* what zeroing left, which with matched devices is VZ; 1 TOhm sets that here and is
+* far below every admittance at 1 kHz and above.
+RHOLDAN xdut.xhalfa.capn xdut.vz 1T
+RHOLDAP xdut.xhalfa.capp xdut.vz 1T
+RHOLDBN xdut.xhalfb.capn xdut.vz 1T
+RHOLDBP xdut.xhalfb.capp xdut.vz 1T
+
 * loop broken at INN: closed for DC through LBREAK, AC injected through CBREAK
 LBREAK out inn 1k
 CBREAK inn inj 1k
@@ -46,6 +54,8 @@ foreach half 1 2
     let gain = -v(out)/v(inn)
     let mag = db(gain)
     let phase = 180 + cph(gain)*180/pi
+    let fu = -1
+    let pm = -1000
     meas ac fu when mag=0 fall=1
     meas ac pm find phase when mag=0 fall=1
     let fu_mhz = fu/1e6
@@ -56,7 +66,9 @@ foreach half 1 2
     if fu_mhz < fu_worst
       let fu_worst = fu_mhz
     end
-    let points = points + 1
+    if fu > 0 & pm > -1000
+      let points = points + 1
+    end
     let cm = cm + 0.1
     let expected = expected + 1
   end
