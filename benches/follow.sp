@@ -1,5 +1,7 @@
 danpong follow: whole circuit as a unity-gain follower at mid-supply, from power-down release
-.include ../cells/danpong.spice
+.include ../cells/danpong_half.spice
+.include ../cells/danpong_core.spice
+.include ../build/sequencer/danpong_sequencer_cosim.spice
 
 * supplies
 * The run starts from 0 V everywhere: the supplies ramp in 1 us with PD high.
@@ -15,26 +17,28 @@ RIN vin inp 1k
 * clock 1.6 MHz and power-down through 100 Ohm, 1 ns edges
 VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
 RCLK clk_src clk 100
-VPD pd_src 0 pwl(0 0 1u {vcore} 3u {vcore} 3.001u 0)
+VPD pd_src 0 pwl(0 0 1u {vcore} 1.5u {vcore} 1.501u 0)
 RPD pd_src pd 100
 
-XDUT inp out out iref clk pd ready vdd vcore 0 danpong
+* the state flops run in Icarus, the phase gates and delay chain stay transistors
+XDUT inp out out iref ph1 ph2 ph3 ph4 rel en core_rst vdd vcore 0 danpong_core
+XSEQ clk pd core_rst ph1 ph2 ph3 ph4 rel ready en vcore 0 danpong_sequencer_cosim
 
 * load
 RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
-.tran 2n 30u uic
+.tran 10n 23u uic
 .options method=gear reltol=1e-4
-.save v(inp) v(out) v(ready) v(xdut.xcore.ph2h) v(xdut.xcore.ph3h)
+.save v(inp) v(out) v(ready) v(xdut.ph2h) v(xdut.ph3h)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata follow.txt v(inp) v(out) v(ready) v(xdut.xcore.ph2h) v(vdd)
+wrdata follow.txt v(inp) v(out) v(ready) v(xdut.ph2h) v(vdd)
 rusage all
 .endc
 .end

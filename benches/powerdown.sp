@@ -42,14 +42,20 @@ meas tran low_pin avg i(vsense) from=3.5u to=6u
 alter vforce dc = $&vdd_param
 run
 meas tran high_pin avg i(vsense) from=3.5u to=6u
-let leakage = max(abs(low_pin), abs(high_pin))
-let leakage = max(leakage, abs(load_pin))
-let out_leakage_ua = leakage*1e6
+let pins = vector(3)
+let pins[0] = abs(load_pin)
+let pins[1] = abs(low_pin)
+let pins[2] = abs(high_pin)
+let out_leakage_ua = vecmax(pins)*1e6
+let low_pin_ua = low_pin*1e6
+let high_pin_ua = high_pin*1e6
 
 echo "current_ua = $&current_ua"
 echo "vdd_current_ua = $&vdd_ua"
 echo "vcore_current_ua = $&core_ua"
 echo "out_leakage_ua = $&out_leakage_ua"
+echo "out_low_pin_ua = $&low_pin_ua"
+echo "out_high_pin_ua = $&high_pin_ua"
 rusage all
 .endc
 .csparam vdd_param={vdd}

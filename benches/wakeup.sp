@@ -1,28 +1,32 @@
 danpong wakeup: supply ramp with PD high, then power-down release to a settled output
-.include ../cells/danpong.spice
+.include ../cells/danpong_half.spice
+.include ../cells/danpong_core.spice
+.include ../build/sequencer/danpong_sequencer_cosim.spice
 
-* supplies ramp together in 1 us, PD held high until 4 us
+* supplies ramp together in 1 us, PD held high until 2 us
 VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
 VIREF viref 0 pwl(0 0 1u {vdd})
-IREF viref iref 2u
+IREF viref iref pwl(0 0 1u 2u)
 
 VIN vin 0 pwl(0 0 1u {vdd/2})
 RIN vin inp 1k
 
-VCLK clk_src 0 pulse(0 {vcore} 1.1u 1n 1n 311.5n 625n)
+VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
 RCLK clk_src clk 100
-VPD pd_src 0 pwl(0 0 1u {vcore} 4u {vcore} 4.001u 0)
+VPD pd_src 0 pwl(0 0 1u {vcore} 2u {vcore} 2.001u 0)
 RPD pd_src pd 100
 
 * the output pin current is sensed to show the output stays undriven until release
-XDUT inp out_pin out_pin iref clk pd ready vdd vcore 0 danpong
+* the state flops run in Icarus, the phase gates and delay chain stay transistors
+XDUT inp out_pin out_pin iref ph1 ph2 ph3 ph4 rel en core_rst vdd vcore 0 danpong_core
+XSEQ clk pd core_rst ph1 ph2 ph3 ph4 rel ready en vcore 0 danpong_sequencer_cosim
 VSENSE out_pin out 0
 RLOAD out mid 10k
 CLOAD out mid 50p
 EMID mid 0 vdd 0 0.5
 
-.tran 2n 36u
+.tran 10n 30u uic
 .options method=gear
 .save v(inp) v(out) v(ready) v(pd) i(vsense) v(vdd)
 

@@ -8,7 +8,7 @@ set times [wave::column $table time]
 set inp [wave::column $table v(inp)]
 set out [wave::column $table v(out)]
 set ready [wave::column $table v(ready)]
-set phase [wave::column $table v(xdut.xcore.ph2h)]
+set phase [wave::column $table v(xdut.ph2h)]
 set vdd [lindex [wave::column $table v(vdd)] 0]
 
 # the window opens at the first handover after READY and spans two ping-pong cycles

@@ -1,0 +1,40 @@
+danpong thd: follower with a 20 kHz input of VDD - 0.4 V peak-to-peak at mid-supply
+.include ../cells/danpong_half.spice
+.include ../cells/danpong_core.spice
+.include ../build/sequencer/danpong_sequencer_cosim.spice
+
+* supplies ramp in 1 us with PD high, PD falls at 1.5 us
+VDD vdd 0 pwl(0 0 1u {vdd})
+VCORE vcore 0 pwl(0 0 1u {vcore})
+VIREF viref 0 pwl(0 0 1u {vdd})
+IREF viref iref pwl(0 0 1u 2u)
+
+* The sine starts at 12 us, after READY, from mid-supply through 1 kOhm.
+VIN vin 0 sin({vdd/2} {(vdd-0.4)/2} 20k 12u)
+RIN vin inp 1k
+
+VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
+RCLK clk_src clk 100
+VPD pd_src 0 pwl(0 0 1u {vcore} 1.5u {vcore} 1.501u 0)
+RPD pd_src pd 100
+
+XDUT inp out out iref ph1 ph2 ph3 ph4 rel en core_rst vdd vcore 0 danpong_core
+XSEQ clk pd core_rst ph1 ph2 ph3 ph4 rel ready en vcore 0 danpong_sequencer_cosim
+
+RLOAD out mid 10k
+CLOAD out mid 50p
+VMIDL mid 0 pwl(0 0 1u {vdd/2})
+
+.tran 20n 112u uic
+.options method=gear
+.save v(inp) v(out)
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata thd.txt v(inp) v(out)
+rusage all
+.endc
+.end
