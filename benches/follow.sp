@@ -31,7 +31,7 @@ VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
 .tran 10n 23u uic
 .options method=gear reltol=1e-4
-.save v(inp) v(out) v(ready) v(xdut.ph2h) v(xdut.ph3h)
+.save v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h) v(xdut.ph3h)
 
 .control
 run
