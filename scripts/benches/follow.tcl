@@ -9,7 +9,7 @@ set inp [wave::column $table v(inp)]
 set out [wave::column $table v(out)]
 set ready [wave::column $table v(ready)]
 set phase [wave::column $table v(xdut.ph2h)]
-set vdd [lindex [wave::column $table v(vdd)] 0]
+set vdd [lindex [wave::column $table v(vdd)] end]
 
 # the window opens at the first handover after READY and spans two ping-pong cycles
 set released [bench::first [wave::crossings $times $ready [expr {[bench::vcore] / 2}] rise] "READY never rose"]
