@@ -105,3 +105,53 @@ check "a short row fails" {
 check "a missing column fails" {
     fails_with "*no column*" {wave::column [wave::read [file join $here cases wave_good.txt]] v(x)}
 }
+
+# non-overlap: switch S opens at 100 ns (its nMOS gate falls at 100 ns, its
+# pMOS gate rises at 99 ns), switch Z closes 3 ns later by its pMOS gate at
+# 103 ns, its nMOS gate follows at 104 ns; 1 ns edges between 0 and 3.3 V
+proc edge {times t0 from to} {
+    set values {}
+    foreach t $times {
+        if {$t <= $t0} {
+            lappend values $from
+        } elseif {$t >= $t0 + 1e-9} {
+            lappend values $to
+        } else {
+            lappend values [expr {$from + ($to - $from) * ($t - $t0) / 1e-9}]
+        }
+    }
+    return $values
+}
+set gate_times {}
+for {set i 0} {$i <= 400} {incr i} {
+    lappend gate_times [expr {$i * 0.5e-9}]
+}
+set s_drive [analysis::switch_drive [edge $gate_times 99.5e-9 3.3 0] [edge $gate_times 98.5e-9 0 3.3] 3.3]
+set z_drive [analysis::switch_drive [edge $gate_times 103.5e-9 0 3.3] [edge $gate_times 102.5e-9 3.3 0] 3.3]
+set s_open [wave::crossings $gate_times $s_drive 1.65 fall]
+set z_close [wave::crossings $gate_times $z_drive 1.65 rise]
+check "a switch opens at its later gate" {
+    near [lindex $s_open 0] 100e-9 1e-12
+}
+check "a switch closes at its earlier gate" {
+    near [lindex $z_close 0] 103e-9 1e-12
+}
+check "break before make gives a positive gap" {
+    near [lindex [analysis::nonoverlap $s_open $z_close 50e-9] 0] 3e-9 1e-12
+}
+check "make before break gives a negative gap" {
+    set s_late [wave::crossings $gate_times [analysis::switch_drive [edge $gate_times 105.5e-9 3.3 0] [edge $gate_times 104.5e-9 0 3.3] 3.3] 1.65 fall]
+    near [lindex [analysis::nonoverlap $s_late $z_close 50e-9] 0] -3e-9 1e-12
+}
+check "a closing beyond reach is not paired" {
+    expr {[llength [analysis::nonoverlap $s_open $z_close 2e-9]] == 0}
+}
+check "extremes in either order" {
+    expr {[analysis::extremes {3e-9 -1e-9 7e-9}] eq {-1e-9 7e-9} && [analysis::extremes {7e-9 3e-9 -1e-9}] eq {-1e-9 7e-9}}
+}
+check "extremes of nothing fail" {
+    fails_with "*no values*" {analysis::extremes {}}
+}
+check "gate records of unequal length fail" {
+    fails_with "*unequal length*" {analysis::switch_drive {0 1} {1} 3.3}
+}

@@ -102,3 +102,44 @@ proc analysis::worst {values} {
     }
     return $worst
 }
+
+# Drive of a complementary switch: its nMOS gate h or its pMOS gate hb turned
+# over, max(h, vdd - hb); the switch counts as closed while this is above vdd/2
+proc analysis::switch_drive {h hb vdd} {
+    if {[llength $h] != [llength $hb]} {
+        error "analysis: gate records of unequal length"
+    }
+    set drive {}
+    foreach a $h b $hb {
+        lappend drive [expr {max($a, $vdd - $b)}]
+    }
+    return $drive
+}
+
+# Non-overlap at each break-before-make: for every opening of one switch, the
+# time to the nearest closing of the other within reach (negative: overlap)
+proc analysis::nonoverlap {openings closings reach} {
+    set gaps {}
+    foreach open $openings {
+        set nearest {}
+        foreach close $closings {
+            if {abs($close - $open) <= $reach
+                && ($nearest eq {} || abs($close - $open) < abs($nearest - $open))} {
+                set nearest $close
+            }
+        }
+        if {$nearest ne {}} {
+            lappend gaps [expr {$nearest - $open}]
+        }
+    }
+    return $gaps
+}
+
+# Smallest and largest of a list, an error on an empty one
+proc analysis::extremes {values} {
+    if {[llength $values] == 0} {
+        error "analysis: no values to take the extremes of"
+    }
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
+}
