@@ -29,16 +29,17 @@ RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
-.tran 10n 23u uic
+.tran 10n 25u uic
 .options method=gear reltol=1e-4
-.save v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h) v(xdut.ph3h)
+.save v(inp) v(out) v(ready) v(vdd) v(xdut.ph1h) v(xdut.ph1hb) v(xdut.ph2h) v(xdut.ph2hb)
++ v(xdut.ph3h) v(xdut.ph3hb) v(xdut.ph4h) v(xdut.ph4hb)
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata follow.txt v(inp) v(out) v(ready) v(xdut.ph2h) v(vdd)
+wrdata follow.txt v(inp) v(out) v(ready) v(vdd) v(xdut.ph1h) v(xdut.ph1hb) v(xdut.ph2h) v(xdut.ph2hb) v(xdut.ph3h) v(xdut.ph3hb) v(xdut.ph4h) v(xdut.ph4hb)
 rusage all
 .endc
 .end

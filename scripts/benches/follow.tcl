@@ -11,11 +11,13 @@ set ready [wave::column $table v(ready)]
 set phase [wave::column $table v(xdut.ph2h)]
 set vdd [lindex [wave::column $table v(vdd)] end]
 
-# the window opens at the first handover after READY and spans two ping-pong cycles
+# the window opens at the first handover after the output has settled from its
+# release (1 us after READY; A closes into the signal path at release itself)
+# and spans two ping-pong cycles
 set released [bench::first [wave::crossings $times $ready [expr {[bench::vcore] / 2}] rise] "READY never rose"]
 set edges {}
 foreach edge [wave::crossings $times $phase [expr {$vdd / 2}]] {
-    if {$edge > $released} {
+    if {$edge > $released + 1e-6} {
         lappend edges $edge
     }
 }
@@ -34,8 +36,30 @@ foreach edge $edges {
 set error [wave::max_difference $times $out $inp $start $stop]
 set steps [analysis::handover_steps $times $out $handovers 300e-9]
 
+# non-overlap at the switch gates over the whole record: each opening of a
+# half's signal or zeroing switch against the nearest closing of the other
+proc drive {table phase vdd} {
+    set h [wave::column $table v(xdut.${phase}h)]
+    set hb [wave::column $table v(xdut.${phase}hb)]
+    return [analysis::switch_drive $h $hb $vdd]
+}
+set gaps {}
+foreach {signal zero} {ph2 ph1 ph3 ph4} {
+    set signal_drive [drive $table $signal $vdd]
+    set zero_drive [drive $table $zero $vdd]
+    set level [expr {$vdd / 2}]
+    foreach {opening closing} [list $signal_drive $zero_drive $zero_drive $signal_drive] {
+        lappend gaps {*}[analysis::nonoverlap [wave::crossings $times $opening $level fall] \
+            [wave::crossings $times $closing $level rise] 50e-9]
+    }
+}
+lassign [analysis::extremes $gaps] shortest longest
+
 bench::figure released_us [expr {$released * 1e6}]
 bench::figure error_mv [expr {$error * 1e3}]
 bench::figure handovers [llength $handovers]
 bench::figure handover_step_mv [expr {[analysis::worst $steps] * 1e3}]
+bench::figure nonoverlap_pairs [llength $gaps]
+bench::figure nonoverlap_min_ns [expr {$shortest * 1e9}]
+bench::figure nonoverlap_max_ns [expr {$longest * 1e9}]
 bench::analysis_time
