@@ -34,12 +34,13 @@ let current_ua = -(vdd_avg + core_avg)*1e6
 let vdd_ua = -vdd_avg*1e6
 let core_ua = -core_avg*1e6
 meas tran load_pin avg i(vsense) from=3.5u to=6u
+let vdd_level = v(vdd)[0]
 
 * OUT forced to each rail
 alter rforce = 1m
 run
 meas tran low_pin avg i(vsense) from=3.5u to=6u
-alter vforce dc = $&vdd_param
+alter vforce dc = $&vdd_level
 run
 meas tran high_pin avg i(vsense) from=3.5u to=6u
 let pins = vector(3)
