@@ -59,5 +59,4 @@ echo "out_low_pin_ua = $&low_pin_ua"
 echo "out_high_pin_ua = $&high_pin_ua"
 rusage all
 .endc
-.csparam vdd_param={vdd}
 .end
