@@ -1,28 +1,32 @@
 danpong powerdown: supply current and output pin current in power-down, clock running
 .include ../cells/danpong.spice
 
-VDD vdd 0 {vdd}
-VCORE vcore 0 {vcore}
-VIREF viref 0 {vdd}
-IREF viref iref 2u
+* The run starts from 0 V everywhere (the whole circuit has no DC solution
+* that ngspice finds): the supplies ramp in 1 us with PD high all along.
+VDD vdd 0 pwl(0 0 1u {vdd})
+VCORE vcore 0 pwl(0 0 1u {vcore})
+VIREF viref 0 pwl(0 0 1u {vdd})
+IREF viref iref pwl(0 0 1u 2u)
 
-VIN vin 0 {vdd/2}
+VIN vin 0 pwl(0 0 1u {vdd/2})
 RIN vin inp 1k
 
 VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
 RCLK clk_src clk 100
-VPD pd 0 {vcore}
+VPD pd_src 0 pwl(0 0 1u {vcore})
+RPD pd_src pd 100
 
 * the output pin current is sensed alone, apart from the load and the forcing source
 XDUT inp out_pin out_pin iref clk pd ready vdd vcore 0 danpong
 VSENSE out_pin out 0
 RLOAD out mid 10k
 CLOAD out mid 50p
-VMIDL mid 0 {vdd/2}
+VMIDL mid 0 pwl(0 0 1u {vdd/2})
+* the forcing source follows VDD scaled by its gain: 0 for OUT at 0 V, 1 for OUT at VDD
 RFORCE out force 1e12
-VFORCE force 0 0
+EFORCE force 0 vdd 0 0
 
-.tran 5n 6u
+.tran 5n 6u uic
 .options method=gear
 
 .control
@@ -34,13 +38,12 @@ let current_ua = -(vdd_avg + core_avg)*1e6
 let vdd_ua = -vdd_avg*1e6
 let core_ua = -core_avg*1e6
 meas tran load_pin avg i(vsense) from=3.5u to=6u
-let vdd_level = v(vdd)[0]
 
 * OUT forced to each rail
 alter rforce = 1m
 run
 meas tran low_pin avg i(vsense) from=3.5u to=6u
-alter vforce dc = $&vdd_level
+alter eforce gain = 1
 run
 meas tran high_pin avg i(vsense) from=3.5u to=6u
 let pins = vector(3)
