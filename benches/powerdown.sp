@@ -30,36 +30,46 @@ EFORCE force 0 vdd 0 0
 .options method=gear
 
 .control
-* with the load only: the supply current over the last four clock periods
+* with the load only: the supply current over the last four clock periods;
+* each run makes a new plot, so every figure is kept in a variable at once
 run
 meas tran vdd_avg avg i(vdd) from=3.5u to=6u
 meas tran core_avg avg i(vcore) from=3.5u to=6u
+meas tran load_pin avg i(vsense) from=3.5u to=6u
 let current_ua = -(vdd_avg + core_avg)*1e6
 let vdd_ua = -vdd_avg*1e6
 let core_ua = -core_avg*1e6
-meas tran load_pin avg i(vsense) from=3.5u to=6u
+let load_pin_ua = load_pin*1e6
+set current_ua = "$&current_ua"
+set vdd_ua = "$&vdd_ua"
+set core_ua = "$&core_ua"
+set load_pin_ua = "$&load_pin_ua"
 
-* OUT forced to each rail
+* OUT forced to 0 V, then to VDD
 alter rforce = 1m
 run
 meas tran low_pin avg i(vsense) from=3.5u to=6u
+let low_pin_ua = low_pin*1e6
+set low_pin_ua = "$&low_pin_ua"
 alter eforce gain = 1
 run
 meas tran high_pin avg i(vsense) from=3.5u to=6u
-let pins = vector(3)
-let pins[0] = abs(load_pin)
-let pins[1] = abs(low_pin)
-let pins[2] = abs(high_pin)
-let out_leakage_ua = vecmax(pins)*1e6
-let low_pin_ua = low_pin*1e6
 let high_pin_ua = high_pin*1e6
+set high_pin_ua = "$&high_pin_ua"
 
-echo "current_ua = $&current_ua"
-echo "vdd_current_ua = $&vdd_ua"
-echo "vcore_current_ua = $&core_ua"
+let pins = vector(3)
+let pins[0] = abs($load_pin_ua)
+let pins[1] = abs($low_pin_ua)
+let pins[2] = abs($high_pin_ua)
+let out_leakage_ua = vecmax(pins)
+
+echo "current_ua = $current_ua"
+echo "vdd_current_ua = $vdd_ua"
+echo "vcore_current_ua = $core_ua"
+echo "out_load_pin_ua = $load_pin_ua"
+echo "out_low_pin_ua = $low_pin_ua"
+echo "out_high_pin_ua = $high_pin_ua"
 echo "out_leakage_ua = $&out_leakage_ua"
-echo "out_low_pin_ua = $&low_pin_ua"
-echo "out_high_pin_ua = $&high_pin_ua"
 rusage all
 .endc
 .end
