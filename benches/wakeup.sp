@@ -27,10 +27,14 @@ CLOAD out mid 50p
 EMID mid 0 vdd 0 0.5
 
 .tran 10n 30u uic
-.options method=gear
+* trapezoidal steps: within 0.4 mV of gear with trtol 1 on a 14.5 us follow record, in half the time
+.options method=trap
 .save v(inp) v(out) v(ready) v(pd) i(vsense) v(vdd)
 
 .control
+* ngspice drops trtol to 1 when a deck has 'A' devices (the co-simulated
+* sequencer); xtrtol puts back its usual 7, four times fewer steps at a handover
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames
