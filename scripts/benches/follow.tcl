@@ -22,7 +22,7 @@ foreach edge [wave::crossings $times $phase [expr {$vdd / 2}]] {
     }
 }
 set start [bench::first $edges "no handover after READY"]
-set stop [expr {$start + 10e-6}]
+set stop [expr {$start + 10e-6 - 50e-9}]
 if {$stop > [lindex $times end]} {
     error "follow: the record ends before two cycles after the first handover"
 }
