@@ -30,26 +30,26 @@ VPROBEP drain_p 0 0
 
 .tran 2n 10u
 .options method=gear
-.save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd)
+.save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd) v(ready)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata startup_vdd_first.txt i(vproben) i(vprobep)
+wrdata startup_vdd_first.txt i(vproben) i(vprobep) v(ready)
 alterparam vdd_start=2u
 alterparam core_start=0
 reset
 run
-wrdata startup_core_first.txt i(vproben) i(vprobep)
+wrdata startup_core_first.txt i(vproben) i(vprobep) v(ready)
 alterparam vdd_start=0
 alterparam core_start=0
 alterparam pd_high=1
 alterparam pd_fall=2.705u
 reset
 run
-wrdata startup_pd_release.txt i(vproben) i(vprobep)
+wrdata startup_pd_release.txt i(vproben) i(vprobep) v(ready)
 rusage all
 .endc
 .end

@@ -10,10 +10,19 @@ set cases {
     startup_pd_release.txt 2.705e-6
 }
 
+# With PD tied low, READY must stay low through each supply-ramp record: the
+# earliest legal READY is 14 clocks (8.75 us) after CORE_RST falls, which the
+# power-on delay holds until at least 1.5 us after VCORE, so after the 10 us record.
 set worst 0.0
+set ready_peak 0.0
 foreach {name start} $cases {
     set table [wave::read [file join [bench::dir] $name]]
     set times [wave::column $table time]
+    if {$name ne "startup_pd_release.txt"} {
+        foreach v [wave::column $table v(ready)] {
+            set ready_peak [expr {max($ready_peak, $v)}]
+        }
+    }
     foreach probe {i(vproben) i(vprobep)} {
         set current [wave::column $table $probe]
         set final [wave::mean $times $current [expr {[lindex $times end] - 1e-6}] [lindex $times end]]
@@ -28,4 +37,5 @@ foreach {name start} $cases {
     }
 }
 bench::figure settle_us [expr {$worst * 1e6}]
+bench::figure ready_peak_fraction [expr {$ready_peak / [bench::vcore]}]
 bench::analysis_time
