@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each entry is a failure met while bringing the design up, with its cause and the fix. Entries
+still open are also rows of ``signoff/pending``.
+
+No DC operating point for the whole circuit
+-------------------------------------------
+
+ngspice finds no operating point for the core with both halves in place. Dynamic gmin, true gmin
+and source stepping fail, the transient operating point fails with a step that is too small, and
+every node ends as NaN. The bias cell alone converges, and so does the core without its halves.
+
+Fix for the transient benches: every transient bench starts from 0 V with ``uic`` and ramps VDD,
+VCORE, IREF and the input in 1 us with PD high, which is also the power-up that the macro sees in
+use. The small-signal benches need an operating point and are covered in their own entry below.
+
+Co-simulated benches four times slower than planned
+---------------------------------------------------
+
+The first follow run with the sequencer's state flops in Icarus took 92 s for 23 us, so the
+110 us offset and THD records would have cost about 7 CPU-minutes against 5. Each handover cost
+about 540 time points of 5 to 20 ps. ngspice lowers trtol from 7 to 1 as soon as a deck contains
+an XSPICE 'A' device, and the d_cosim bridges are such devices, so the truncation error control
+ran seven times tighter than in the transistor-only benches. ``.options trtol`` had no effect,
+which is what showed it.
+
+Fix: the co-simulated decks set the control variable ``xtrtol`` to 7 and use trapezoidal
+integration. A 14.5 us follow record then runs in 31 s instead of 55 s, and its OUT - INP agrees
+with the gear, trtol 1 run within 0.4 mV at the edges and a few microvolts between them.
+
+IREF node fails the time step
+-----------------------------
+
+With gear integration and trtol 7 the follow bench stopped at 2.6 us with "timestep too small,
+trouble with node iref", while the bias hands over from its start-up follower to the cascoded
+reference. With trapezoidal integration the start-up passes, but the offset bench stopped at
+30.7 us on a quiet clock edge with the same message. The IREF pin is fed by an ideal current
+source and, in the schematic, carries only gate capacitance.
+
+Measurement faults in the follow bench
+--------------------------------------
+
+The first follow figure was 16.8 mV with 16 handovers. The script read VDD from the first sample
+of the record, which is 0 V during the ramp, so it took every wiggle of PH2H as a crossing, and the
+window opened at the release itself rather than at a handover, so it caught the release transient.
+The script now reads VDD at the end of the record and opens the window at the first handover more
+than 1 us after READY. The figure is then 2.98 mV (run ``follow`` at tt).
+
+Power-down figures lost between runs
+------------------------------------
+
+The powerdown deck runs three transients (load only, OUT at 0 V, OUT at VDD). Each run opens a new
+plot, so the measures of the first run were gone when the last line combined them. Each figure is
+now copied to a control variable as soon as it is measured.
+
+Zeroing drift of a collapsed transconductor
+-------------------------------------------
+
+At mid-supply the gm steering gives the whole tail of each half to its nMOS pair, so the pMOS
+transconductor carries no current. While that half zeroes, its pMOS transconductor has no loop
+gain and its offset capacitor drifts by about 15 mV over a 2.5 us phase (run ``follow`` at tt,
+node ``xhalfa.capp`` from 20.4 us). The drift current flows into VZ, and the VZ buffer's output
+resistance turns it into a 0.5 mV dip of VZ that moves OUT by up to 0.85 mV. The function rows
+are still met at tt, but this alone exceeds the 0.5 mV offset limit. This is the case of design
+review finding D10 in another form. It is open.
+
+Input pin kick at each handover
+-------------------------------
+
+At each handover INP dips by up to 2.3 mV for about 1 ns (run ``follow`` at tt, 21.35 us), which
+is charge from the minus-input switches pushed back into the 1 kOhm source. OUT moves by less
+than 0.1 mV, but the follow figure compares OUT with the pin and so reads 2.98 mV. It is within
+the 5 mV function limit at tt and is open for the corners.
