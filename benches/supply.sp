@@ -1,26 +1,27 @@
 danpong supply: quiescent current from VDD and VCORE over one ping-pong cycle after release
 .include ../cells/danpong.spice
 
-VDD vdd 0 {vdd}
-VCORE vcore 0 {vcore}
-VIREF viref 0 {vdd}
-IREF viref iref 2u
+* supplies ramp from 0 V in 1 us with PD high
+VDD vdd 0 pwl(0 0 1u {vdd})
+VCORE vcore 0 pwl(0 0 1u {vcore})
+VIREF viref 0 pwl(0 0 1u {vdd})
+IREF viref iref pwl(0 0 1u 2u)
 
-VIN vin 0 {vdd/2}
+VIN vin 0 pwl(0 0 1u {vdd/2})
 RIN vin inp 1k
 
 VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
 RCLK clk_src clk 100
-VPD pd_src 0 pwl(0 {vcore} 1u {vcore} 1.001u 0)
+VPD pd_src 0 pwl(0 0 1u {vcore} 1.5u {vcore} 1.501u 0)
 RPD pd_src pd 100
 
 XDUT inp out out iref clk pd ready vdd vcore 0 danpong
 
 RLOAD out mid 10k
 CLOAD out mid 50p
-VMIDL mid 0 {vdd/2}
+VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
-.tran 2n 24u
+.tran 2n 24u uic
 .options method=gear
 .save v(ready) v(out) i(vdd) i(vcore)
 
