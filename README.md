@@ -1,0 +1,87 @@
+# danpong
+
+danpong is a rail-to-rail ping-pong auto-zero operational amplifier for the IHP SG13G2 process,
+delivered as a hard macro. It buffers microcontroller pins into an ADC as a unity-gain follower
+from 0.1 V to VDD - 0.1 V on a 3.0 to 3.6 V supply, with THD below -60 dB at 20 kHz over nearly
+the whole range. Two identical halves take turns: while one carries the signal, the other stores
+its own offset on two capacitors, and every 2.5 us they swap. A small sequencer on the 1.2 V core
+supply makes the four switch phases from a 1.6 MHz clock and orders the wake-up from power-down.
+
+The analog blocks use the 3.3 V sg13_hv MOS devices and cap_cmim capacitors. The sequencer is
+SystemVerilog synthesised onto sg13g2_stdcell.
+
+## Block diagram
+
+```
+             VDD domain                                        VCORE domain
+  IREF --> [ danpong_bias ] --VBN/VBNC/VBP/VBPC/VMID--+      CLK --> [ danpong_sequencer ] --> READY
+                 |  NOCORE, CORE_RST -----------------|----------------^        |
+                 |                                    |                         | PH1..PH4, REL, EN
+                 v                                    |                         v
+           [ danpong_driver x6 ] <--------------------|------------------------+
+                 | PH1H..PH4H, RELH, ENH (and complements)
+                 v
+  INP ---+--> [ danpong_half A ] --X--+--> [ danpong_output ] --+--> OUT
+         |                            |         |  VZ           |
+         +--> [ danpong_half B ] --X--+         +-- to both     |
+  INN <--------------------------------------------------------+   (INN tied to OUT outside)
+```
+
+Each half (danpong_half) contains an nMOS-input and a pMOS-input folded-cascode
+transconductor (danpong_ota_n, danpong_ota_p), their switches and offset capacitors
+(danpong_switches) and the gm steering. The output stage (danpong_output) is a class-AB stage
+with Cc, a nulling resistor and the VZ buffer. One driver channel per phase shifts the 1.2 V
+phases to complementary VDD gates and rests off while VCORE is absent.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| INP, INN | input | VDD | inputs, 0 to VDD |
+| OUT | output | VDD | output, high-impedance in power-down |
+| IREF | input | VDD | 2 uA reference current, sunk by the macro |
+| CLK | input | VCORE | 1.6 MHz clock |
+| PD | input | VCORE | power-down, high is off, asynchronous |
+| READY | output | VCORE | high once the output is released |
+| VDD, VCORE, VSS | supply | | 3.0 to 3.6 V, 1.2 V +-10%, ground |
+
+The top-level subcircuit is `.subckt danpong INP INN OUT IREF CLK PD READY VDD VCORE VSS` in
+cells/danpong.spice.
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the build machine. `make test`
+runs the own tests and then `signoff run` on every configuration in signoff/, which simulates
+every bench at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch where a row
+asks for it, and holds each figure to the locked limits. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in
+signoff/pending, which `make test` prints at the end.
+
+## Building and testing
+
+| command | what it does |
+|---|---|
+| `make` | builds the sequencer netlists and runs every bench at typical |
+| `make test` | the own tests, `signoff run` on each configuration, then signoff/pending |
+| `make selftest` | the measurement code's tests only |
+| `make wakeup-ic` | wake-up with the offset capacitors starting at 0 V and at VDD, recorded in doc/wakeup_ic.rst |
+
+The build needs ngspice, Yosys, Icarus Verilog, tclsh and the IHP SG13G2 kit under
+`$PDK_ROOT`; `make` stops with the name of whatever is missing. `.ci/run` installs the Debian
+packages it uses and calls `make test`.
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block |
+| rtl/ | the sequencer |
+| benches/ | one ngspice deck per bench |
+| scripts/ | sequencer synthesis and netlisting, bench post-processing, measurement code |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| tests/ | tests of the measurement code and their input files |
+| doc/ | design review table, design failures, recorded runs |
