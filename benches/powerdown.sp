@@ -26,7 +26,7 @@ VMIDL mid 0 pwl(0 0 1u {vdd/2})
 RFORCE out force 1e12
 EFORCE force 0 vdd 0 0
 
-.tran 5n 6u uic
+.tran 20n 6u uic
 .options method=gear
 
 .control

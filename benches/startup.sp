@@ -28,7 +28,7 @@ VPROBEN vdd drain_n 0
 XPROBEP drain_p xdut.xcore.vbp vdd vdd sg13_hv_pmos w=8u l=4u
 VPROBEP drain_p 0 0
 
-.tran 2n 10u
+.tran 20n 10u
 .options method=gear
 .save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd) v(ready)
 

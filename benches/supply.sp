@@ -21,7 +21,7 @@ RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
-.tran 2n 24u uic
+.tran 20n 24u uic
 .options method=gear
 .save v(ready) v(out) i(vdd) i(vcore)
 
