@@ -37,19 +37,21 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata startup_vdd_first.txt i(vproben) i(vprobep) v(ready)
+wrdata startup_vdd_first.txt i(vproben) i(vprobep) v(ready) v(vdd) v(vcore)
+rusage all
 alterparam vdd_start=2u
 alterparam core_start=0
 reset
 run
-wrdata startup_core_first.txt i(vproben) i(vprobep) v(ready)
+wrdata startup_core_first.txt i(vproben) i(vprobep) v(ready) v(vdd) v(vcore)
+rusage all
 alterparam vdd_start=0
 alterparam core_start=0
 alterparam pd_high=1
 alterparam pd_fall=2.705u
 reset
 run
-wrdata startup_pd_release.txt i(vproben) i(vprobep) v(ready)
+wrdata startup_pd_release.txt i(vproben) i(vprobep) v(ready) v(vdd) v(vcore)
 rusage all
 .endc
 .end
