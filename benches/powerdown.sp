@@ -44,6 +44,7 @@ set current_ua = "$&current_ua"
 set vdd_ua = "$&vdd_ua"
 set core_ua = "$&core_ua"
 set load_pin_ua = "$&load_pin_ua"
+rusage all
 
 * OUT forced to 0 V, then to VDD
 alter rforce = 1m
@@ -51,6 +52,7 @@ run
 meas tran low_pin avg i(vsense) from=3.5u to=6u
 let low_pin_ua = low_pin*1e6
 set low_pin_ua = "$&low_pin_ua"
+rusage all
 alter eforce gain = 1
 run
 meas tran high_pin avg i(vsense) from=3.5u to=6u
