@@ -80,7 +80,9 @@ run that made it.
      - moderate
      - Complementary switches with half-size dummies. The capacitor's excursion while the pair is
        off is bounded by the switch charge.
-     - ``offset`` dwells ten cycles at 0.1 V, then steps to mid-supply
+     - ``offset`` dwells at 0.1 V from power-up to two cycles after READY (about 21 us), then
+       climbs to VDD - 0.1 V in 0.2 V steps, one cycle each, and every level's first cycle is
+       judged. Ten cycles of dwell would put the record over the run-time budget
    * - D11
      - 74 dB of loop gain with 170 uA in the load left 339 uV of offset at the rails.
      - moderate
@@ -91,14 +93,15 @@ run that made it.
      - serious
      - The sequencer's REL has its own driver channel; the output devices conduct only with REL
        and the bias enable both high, and X is clamped to VMID until then.
-     - ``wakeup.out_current_before_release_ua``
+     - ``wakeup.out_current_before_release_ua`` (project row ``wakeup_out_idle``, 1 uA)
    * - R2
      - With PD tied low the flops can power up in the running state, with the bias off and no
        capacitor zeroed.
      - serious
      - CORE_RST from the bias generator holds the sequencer in reset until the bias runs and for
-       at least 1 us after VCORE ramps.
-     - ``startup`` with PD tied low, both supply orders
+       about 1.5 us after VCORE ramps.
+     - ``startup.ready_peak_fraction`` (project row ``startup_ready_held``), PD tied low, both
+       supply orders
    * - R3
      - Loop rows at three common modes miss the rails and the steering crossover.
      - moderate
@@ -109,9 +112,11 @@ run that made it.
        benches.
      - moderate
      - Only the owner and state logic runs in d_cosim; delay cells and phase gates stay transistors.
-     - ``thd`` and ``offset`` decks; non-overlap in the sequencer notes
+     - ``follow.nonoverlap_min_ns`` and ``follow.nonoverlap_max_ns`` (project rows
+       ``nonoverlap_min`` and ``nonoverlap_max``, 1 to 10 ns at every corner), measured at the
+       switch gates with the state flops co-simulated as in ``thd`` and ``offset``
    * - R5
      - No bench shows OUT high-impedance in power-down.
      - moderate
      - The powerdown bench forces OUT to 0 V and to VDD and reads the pin current.
-     - ``powerdown.out_leakage_ua``
+     - ``powerdown.out_leakage_ua`` (project row ``powerdown_out_leakage``, 1 uA)
