@@ -8,6 +8,11 @@ XMrefc IREF VBNC ref_s VSS sg13_hv_nmos w=2u l=1u  $ unit cascode
 XMpass VBN ENH IREF VSS sg13_hv_nmos w=1u l=0.45u  $ carries no DC, passes about 0.9 V
 XMbypass IREF ENHB ref_s VSS sg13_hv_nmos w=1u l=0.45u  $ shorts the cascode, XMref is a diode in power-down
 
+* pin capacitor
+* The reference arrives on a long wire from outside the macro. 1 pF filters it and
+* keeps the pin from slewing while the cascode takes over from the start-up follower.
+XCiref IREF VSS cap_cmim w=25u l=25u  $ 1 pF
+
 * start-up
 * With VBNC at VSS the reference cascode is off and IREF lifts the pin until this
 * follower raises VBNC. Running, its gate sits 0.3 V below its source, so it is off.
