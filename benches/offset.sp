@@ -66,8 +66,7 @@ CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
 .tran 10n 109u uic
-* trapezoidal steps, as in the follow bench
-.options method=trap
+.options method=gear
 .save v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h)
 
 .control

@@ -26,8 +26,7 @@ CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
 .tran 20n 112u uic
-* trapezoidal steps: within 0.4 mV of gear with trtol 1 on a 14.5 us follow record, in half the time
-.options method=trap
+.options method=gear
 .save v(inp) v(out)
 
 .control

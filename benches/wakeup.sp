@@ -27,8 +27,7 @@ CLOAD out mid 50p
 EMID mid 0 vdd 0 0.5
 
 .tran 10n 30u uic
-* trapezoidal steps: within 0.4 mV of gear with trtol 1 on a 14.5 us follow record, in half the time
-.options method=trap
+.options method=gear
 .save v(inp) v(out) v(ready) v(pd) i(vsense) v(vdd)
 
 .control

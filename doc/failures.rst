@@ -25,9 +25,10 @@ an XSPICE 'A' device, and the d_cosim bridges are such devices, so the truncatio
 ran seven times tighter than in the transistor-only benches. ``.options trtol`` had no effect,
 which is what showed it.
 
-Fix: the co-simulated decks set the control variable ``xtrtol`` to 7 and use trapezoidal
-integration. A 14.5 us follow record then runs in 31 s instead of 55 s, and its OUT - INP agrees
-with the gear, trtol 1 run within 0.4 mV at the edges and a few microvolts between them.
+Fix: the co-simulated decks set the control variable ``xtrtol`` back to 7. With trapezoidal
+integration a 14.5 us follow record then ran in 31 s instead of 55 s, and its OUT - INP agreed
+with the trtol 1 run within 0.4 mV at the edges and a few microvolts between them. The decks
+use gear integration (see the next entry), which costs about 15% more than trapezoidal.
 
 IREF node fails the time step
 -----------------------------
@@ -35,8 +36,14 @@ IREF node fails the time step
 With gear integration and trtol 7 the follow bench stopped at 2.6 us with "timestep too small,
 trouble with node iref", while the bias hands over from its start-up follower to the cascoded
 reference. With trapezoidal integration the start-up passes, but the offset bench stopped at
-30.7 us on a quiet clock edge with the same message. The IREF pin is fed by an ideal current
-source and, in the schematic, carries only gate capacitance.
+30.7 us on a quiet clock edge with the same message, and the wakeup bench during the supply
+ramp. The IREF pin is fed by an ideal current source and carried only gate capacitance, so the
+pin had almost no capacitance of its own while a few MOS devices switched the path of its current.
+
+Fix: 1 pF on the IREF pin inside the bias cell, which a real reference wire needs anyway as a
+filter. With it the offset record passed 32 us with gear and with trapezoidal integration. The
+wakeup ramp still failed with trapezoidal integration and trtol 7 and passed with gear, so the
+co-simulated decks use gear.
 
 Measurement faults in the follow bench
 --------------------------------------
