@@ -35,11 +35,13 @@ XMOFFP2 P2 RELH VDD VDD sg13_hv_pmos w=4u l=0.4u
 XMOFFN1 N1 ENHB VSS VSS sg13_hv_nmos w=4u l=0.45u
 XMOFFN2 N1 RELHB VSS VSS sg13_hv_nmos w=4u l=0.45u
 
-* X held at VMID until release
-XMCLN1 X ENHB VMID VSS sg13_hv_nmos w=2u l=0.45u
-XMCLN2 X RELHB VMID VSS sg13_hv_nmos w=2u l=0.45u
-XMCLP1 X ENH VMID VDD sg13_hv_pmos w=2u l=0.4u
-XMCLP2 X RELH VMID VDD sg13_hv_pmos w=2u l=0.4u
+* X tied to OUT until release
+* Tied to VMID, X rose with the bias after PD fell and Cc pushed 7 pC into the idle OUT.
+* Tied to OUT, Cc holds no charge until release, whatever OUT's load does.
+XMCLN1 X ENHB OUT VSS sg13_hv_nmos w=2u l=0.45u
+XMCLN2 X RELHB OUT VSS sg13_hv_nmos w=2u l=0.45u
+XMCLP1 X ENH OUT VDD sg13_hv_pmos w=2u l=0.4u
+XMCLP2 X RELH OUT VDD sg13_hv_pmos w=2u l=0.4u
 
 * Miller network
 XRZ X CZ VSS rppd w=1u l=2u
