@@ -79,3 +79,18 @@ At each handover INP dips by up to 2.3 mV for about 1 ns (run ``follow`` at tt, 
 is charge from the minus-input switches pushed back into the 1 kOhm source. OUT moves by less
 than 0.1 mV, but the follow figure compares OUT with the pin and so reads 2.98 mV. It is within
 the 5 mV function limit at tt and is open for the corners.
+
+Cc kicked the idle output at wake-up
+------------------------------------
+
+The first wakeup run drove up to 1.6 uA into OUT for about 4 us after PD fell, and OUT rose by
+20 mV before release (run ``wakeup`` at tt). In power-down X was clamped to VMID, and VMID itself
+is clamped to VSS there. When the bias started, VMID and X rose by 1.46 V and the Miller capacitor
+pushed about 7 pC into OUT while the output devices were still off.
+
+Fix: until release X is tied to OUT instead of VMID, so the Miller network holds no charge and
+follows OUT whatever the load does. The slow drive is gone (0.3 uA at most, during the bias
+start). What is left is a kick of about 20 fC at the start of the joint zeroing, 40 uA for about
+a nanosecond, which moves OUT by 0.27 mV: the zeroing switches of both halves close together
+and their charge reaches X, and so OUT, through the off signal switches. The project row
+``wakeup_out_idle`` takes the peak pin current and is missed by this kick. It is open.
