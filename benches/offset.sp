@@ -68,7 +68,7 @@ VMIDL mid 0 pwl(0 0 1u {vdd/2})
 .tran 10n 109u uic
 * trapezoidal steps, as in the thd bench, to hold the record under 5 CPU-minutes
 .options method=trap
-.save v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h)
+.save v(vin) v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h)
 
 .control
 * ngspice drops trtol to 1 when a deck has 'A' devices (the co-simulated
@@ -78,7 +78,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.txt v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h)
+wrdata offset.txt v(vin) v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h)
 rusage all
 .endc
 .end

@@ -1,11 +1,13 @@
 # offset bench: each half's mean OUT - INP over each phase it carries, per
-# common-mode level, and the peak within 300 ns after each handover
+# common-mode level, and the peak of OUT against the input source within 300 ns
+# after each handover
 
 source [file join [file dirname [info script]] .. measure analysis.tcl]
 source [file join [file dirname [info script]] common.tcl]
 
 set table [wave::read [file join [bench::dir] offset.txt]]
 set times [wave::column $table time]
+set drive [wave::column $table v(vin)]
 set inp [wave::column $table v(inp)]
 set out [wave::column $table v(out)]
 set phase [wave::column $table v(xdut.ph2h)]
@@ -26,11 +28,13 @@ if {[llength $handovers] < 2} {
     error "offset: fewer than two handovers after READY"
 }
 
-# a phase counts when the input holds within 5 mV from 200 ns before its
-# handover to the end of its window; the window leaves out 300 ns after the
-# handover and the last 500 ns before the next
+# a phase counts when the input source holds within 5 mV from 200 ns before
+# its handover to the end of its window. The window is the microsecond from
+# 300 ns after the handover, so that both phases of a 5 us level, which starts
+# 1 us before a handover, are judged. The pin itself is kicked at each handover,
+# so the source is what tells the levels apart.
 set skip 300e-9
-set window 1.7e-6
+set window 1.0e-6
 set worst_mean 0.0
 set worst_peak 0.0
 array set means {}
@@ -43,7 +47,7 @@ foreach handover $handovers {
     }
     set low Inf
     set high -Inf
-    foreach t $times v $inp {
+    foreach t $times v $drive {
         if {$t >= $handover - 200e-9 && $t <= $stop} {
             set low [expr {min($low, $v)}]
             set high [expr {max($high, $v)}]
@@ -52,10 +56,10 @@ foreach handover $handovers {
     if {$high - $low > 5e-3} {
         continue
     }
-    set level [expr {round([wave::mean $times $inp $start $stop] * 10) * 100}]
+    set level [expr {round([wave::mean $times $drive $start $stop] * 10) * 100}]
     set half [expr {[wave::at $times $phase [expr {$handover + 1e-6}]] > $vdd / 2 ? "a" : "b"}]
     set mean [wave::mean $times $error $start $stop]
-    set peak [wave::max_difference $times $out $inp $handover [expr {$handover + $skip}]]
+    set peak [wave::max_difference $times $out $drive $handover [expr {$handover + $skip}]]
     set key [format "%s_cm%04d" $half $level]
     if {![info exists means($key)] || abs($mean) > abs($means($key))} {
         set means($key) $mean
