@@ -31,7 +31,8 @@ XPROBEP drain_p xdut.xcore.vbp vdd vdd sg13_hv_pmos w=8u l=4u
 VPROBEP drain_p 0 0
 
 .tran 20n 10u
-.options method=gear
+* gear stopped at node iref after 4.6 us here, see the failure notes
+.options method=trap
 .save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd) v(ready)
 
 .control
