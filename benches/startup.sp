@@ -30,9 +30,10 @@ VPROBEN vdd drain_n 0
 XPROBEP drain_p xdut.xcore.vbp vdd vdd sg13_hv_pmos w=8u l=4u
 VPROBEP drain_p 0 0
 
-.tran 20n 10u
-* gear stopped at node iref after 4.6 us here, see the failure notes
-.options method=trap
+* steps of at most 2 ns: with longer ones both gear and trapezoidal integration stopped at
+* the power-on reset release or the VCORE detector, see the failure notes
+.tran 2n 10u 0 2n
+.options method=gear
 .save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd) v(ready)
 
 .control
