@@ -28,22 +28,28 @@ which is what showed it.
 Fix: the co-simulated decks set the control variable ``xtrtol`` back to 7. With trapezoidal
 integration a 14.5 us follow record then ran in 31 s instead of 55 s, and its OUT - INP agreed
 with the trtol 1 run within 0.4 mV at the edges and a few microvolts between them. The decks
-use gear integration (see the next entry), which costs about 15% more than trapezoidal.
+use gear integration except thd and offset, see the next entry.
 
-IREF node fails the time step
------------------------------
+Transient runs stop with "timestep too small"
+----------------------------------------------
 
-With gear integration and trtol 7 the follow bench stopped at 2.6 us with "timestep too small,
-trouble with node iref", while the bias hands over from its start-up follower to the cascoded
-reference. With trapezoidal integration the start-up passes, but the offset bench stopped at
-30.7 us on a quiet clock edge with the same message, and the wakeup bench during the supply
-ramp. The IREF pin is fed by an ideal current source and carried only gate capacitance, so the
-pin had almost no capacitance of its own while a few MOS devices switched the path of its current.
+Several transient runs stopped with "timestep too small, trouble with node iref": follow with
+gear and trtol 7 at 2.6 us, offset with trapezoidal steps at 30.7 us on a quiet clock edge,
+wakeup during the supply ramp, and startup at 2.6 us, 4.59 us or 8.2 us depending on the
+integration method and the largest step. With the IREF pin fed through a pMOS mirror in place of
+the ideal source, the startup run stopped at the same 4.59 us and named the mirror's own node, so
+the node in the message is only where the ideal current source sits. The instants match fast
+events in the VCORE domain: the VCORE detector tripping during the ramp (2.6 us), the power-on
+delay releasing CORE_RST (4.59 us) and the sequencer starting. The bias cell alone, with the
+same VCORE ramp, runs through its power-on release without trouble. The cause is not found yet.
 
-Fix: 1 pF on the IREF pin inside the bias cell, which a real reference wire needs anyway as a
-filter. With it the offset record passed 32 us with gear and with trapezoidal integration. The
-wakeup ramp still failed with trapezoidal integration and trtol 7 and passed with gear, so the
-co-simulated decks use gear.
+What was done: 1 pF on the IREF pin inside the bias cell, which a real reference wire needs as a
+filter anyway and which moved the follow and offset failures past their records; a compliance
+clamp on the benches' reference source, so that it cannot lift the pin above its own supply; and
+for each bench the integration settings that complete at tt. follow, wakeup, supply and
+powerdown use gear; thd and offset use trapezoidal steps (gear completed too, in 20% more time);
+startup uses gear with steps of at most 2 ns. A run that stops at another corner is not measured
+and fails its rows. It is open.
 
 Measurement faults in the follow bench
 --------------------------------------
