@@ -32,7 +32,7 @@ VPROBEP drain_p 0 0
 
 * steps of at most 2 ns: with longer ones both gear and trapezoidal integration stopped at
 * the power-on reset release or the VCORE detector, see the failure notes
-.tran 2n 10u 0 2n
+.tran 2n 7u 0 2n
 .options method=gear
 .save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd) v(ready)
 

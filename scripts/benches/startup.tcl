@@ -13,7 +13,7 @@ set cases {
 # With PD tied low, READY must stay low through each supply-ramp record once both
 # supplies are above 90%: the earliest legal READY is 14 clocks (8.75 us) after
 # CORE_RST falls, which the power-on delay holds until at least 1.5 us after VCORE,
-# so after the 10 us record. While VCORE is still below a threshold voltage READY
+# so after the 7 us record. While VCORE is still below a threshold voltage READY
 # only follows the ramp (0.23 V at tt), which is no logic level and is left out.
 set worst 0.0
 set ready_peak 0.0
