@@ -29,21 +29,22 @@ XMS2N S2 N1 VSS VSS sg13_hv_nmos w=1.7u l=0.7u
 XMD2 S2 S2 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMA2 TAIL S2 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
 
+* adaptive bias off in power-down
+* With X at OUT and the tail off, XM1 alone would start the adaptive loop, 2 uA at ff_hot.
+XMS1OFF S1 ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XMS2OFF S2 ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u
+
 * output devices off unless ENH and RELH
 XMOFFP1 P2 ENH VDD VDD sg13_hv_pmos w=4u l=0.4u
 XMOFFP2 P2 RELH VDD VDD sg13_hv_pmos w=4u l=0.4u
 XMOFFN1 N1 ENHB VSS VSS sg13_hv_nmos w=4u l=0.45u
 XMOFFN2 N1 RELHB VSS VSS sg13_hv_nmos w=4u l=0.45u
 
-* X at VSS in power-down, tied to OUT from PD release until release
+* X tied to OUT until release
 * Tied to VMID, X rose with the bias after PD fell and Cc pushed 7 pC into the idle OUT.
-* Tied to OUT, Cc holds no charge until release, whatever OUT's load does. In power-down
-* X stays at VSS, because at OUT it opened a 2 uA leak through XM1 at ff_hot.
-XMCLOFF X ENHB VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMCLN1 X ENH clamp_n VSS sg13_hv_nmos w=2u l=0.45u
-XMCLN2 clamp_n RELHB OUT VSS sg13_hv_nmos w=2u l=0.45u
-XMCLP1 X ENHB clamp_p VDD sg13_hv_pmos w=2u l=0.4u
-XMCLP2 clamp_p RELH OUT VDD sg13_hv_pmos w=2u l=0.4u
+* Tied to OUT, Cc holds no charge until release, whatever OUT's load does.
+XMCLN X RELHB OUT VSS sg13_hv_nmos w=2u l=0.45u
+XMCLP X RELH OUT VDD sg13_hv_pmos w=2u l=0.4u
 
 * Miller network
 XRZ X CZ VSS rppd w=1u l=2u

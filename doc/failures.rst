@@ -94,10 +94,12 @@ The first wakeup run drove up to 1.6 uA into OUT for about 4 us after PD fell, a
 is clamped to VSS there. When the bias started, VMID and X rose by 1.46 V and the Miller capacitor
 pushed about 7 pC into OUT while the output devices were still off.
 
-Fix: from PD release until release X is tied to OUT instead of VMID, so the Miller network
-holds no charge and follows OUT whatever the load does. Tying X to OUT in power-down as well
-raised the power-down current at ff_hot from 0.77 uA to 2.78 uA, over the 2 uA limit, through the
-output stage's input pair, so in power-down X is held at VSS. The slow drive is gone (0.3 uA at most, during the bias
+Fix: until release X is tied to OUT instead of VMID, so the Miller network holds no charge and
+follows OUT whatever the load does. With X at OUT in power-down the output stage's input device
+started the adaptive-bias loop on its own, with the tail off, and the power-down current at
+ff_hot rose from 0.77 uA to 2.78 uA, over the 2 uA limit. Both adaptive-bias nodes are now pulled
+to VSS in power-down, which brings it back to 0.77 uA. Holding X at VSS in power-down instead
+kept the current low but kicked OUT by 6.6 mV, 330 uA for a nanosecond, when PD fell. The slow drive is gone (0.3 uA at most, during the bias
 start). What is left is a kick of about 20 fC at the start of the joint zeroing, 40 uA for about
 a nanosecond, which moves OUT by 0.27 mV: the zeroing switches of both halves close together
 and their charge reaches X, and so OUT, through the off signal switches. The project row
