@@ -49,7 +49,7 @@ clamp on the benches' reference source, so that it cannot lift the pin above its
 for each bench the integration settings that complete at tt. follow, wakeup, supply and
 powerdown use gear; thd and offset use trapezoidal steps (gear completed too, in 20% more time);
 startup uses gear with steps of at most 2 ns, and wakeup gear with steps of at most 5 ns and
-``rshunt`` of 1 TOhm (either alone still stopped in the ramp). A run that stops at another corner
+``rshunt`` of 1 TOhm (the shunt alone still stopped in the ramp). A run that stops at another corner
 is not measured and fails its rows. It is open.
 
 Measurement faults in the follow bench
