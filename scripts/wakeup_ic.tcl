@@ -18,7 +18,8 @@ if {![info exists ::env(PDK_ROOT)]} {
 }
 set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
 set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-foreach path [list $models $osdi [file join $root build sequencer danpong_sequencer_cosim.spice]] {
+set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+foreach path [list $models $osdi $stdcells [file join $root build sequencer danpong_sequencer_cosim.spice]] {
     if {![file exists $path]} {
         error "wakeup_ic: $path is missing (run 'make sequencer' for the sequencer)"
     }
@@ -55,6 +56,7 @@ set header "$title (offset capacitors from .ic)
 .param vdd=3.3
 .param vcore=1.2
 .options reltol=1e-4
+.include $stdcells
 "
 foreach cell {danpong_ota_n danpong_ota_p danpong_switches danpong_driver danpong_output danpong_bias} {
     append header ".include $root/cells/$cell.spice\n"
