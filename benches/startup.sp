@@ -31,7 +31,7 @@ XPROBEP drain_p xdut.xcore.vbp vdd vdd sg13_hv_pmos w=8u l=4u
 VPROBEP drain_p 0 0
 
 * steps of at most 2 ns: with longer ones both gear and trapezoidal integration stopped at
-* the power-on reset release or the VCORE detector, see the failure notes
+* the power-on reset release or the VCORE detector, see Design failures, "Transient runs stop"
 .tran 2n 7u 0 2n
 .options method=gear
 .save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd) v(ready)

@@ -3,7 +3,7 @@
 # Runs benches/wakeup.sp at typical (tt, 3.3 V, 27 C) twice, with every offset
 # capacitor's top plate set by .ic to 0 V and then to VDD, and prints the wakeup
 # figures of each run. This is a design run, not the sign-off: its results are
-# recorded in doc/wakeup_ic.rst by hand from the printed lines.
+# copied from the printed lines into "Wake-up from charged offset capacitors".
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure analysis.tcl]

@@ -68,7 +68,7 @@ signoff/pending, which `make test` prints at the end.
 | `make` | builds the sequencer netlists and runs every bench at typical |
 | `make test` | the own tests, `signoff run` on each configuration, then signoff/pending |
 | `make selftest` | the measurement code's tests only |
-| `make wakeup-ic` | wake-up with the offset capacitors starting at 0 V and at VDD, recorded in doc/wakeup_ic.rst |
+| `make wakeup-ic` | wake-up with the offset capacitors starting at 0 V and at VDD, recorded in "Wake-up from charged offset capacitors" |
 
 The build needs ngspice, Yosys, Icarus Verilog, tclsh and the IHP SG13G2 kit under
 `$PDK_ROOT`; `make` stops with the name of whatever is missing. `.ci/run` installs the Debian
