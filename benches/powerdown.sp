@@ -28,8 +28,9 @@ VMIDL mid 0 pwl(0 0 1u {vdd/2})
 RFORCE out force 1e12
 EFORCE force 0 vdd 0 0
 
-.tran 20n 6u uic
-.options method=gear
+* steps of at most 5 ns and 1 TOhm from every node to ground, as in the wakeup bench
+.tran 20n 6u 0 5n uic
+.options method=gear rshunt=1e12
 
 .control
 * with the load only: the supply current over the last four clock periods;
