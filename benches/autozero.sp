@@ -6,8 +6,6 @@ VDD vdd 0 {vdd}
 VCORE vcore 0 {vcore}
 VIREF viref 0 {vdd}
 IREF viref iref 2u
-* the reference source cannot lift its pin above its own supply
-XREFCLAMP viref viref iref viref sg13_hv_pmos w=1u l=1u
 VENH enh 0 {vdd}
 VENHB enhb 0 0
 XBIAS iref enh enhb vbn vbnc vbp vbpc vmid nocore core_rst vdd vcore 0 danpong_bias

@@ -7,8 +7,6 @@ VDD vdd 0 {vdd}
 VCORE vcore 0 {vcore}
 VIREF viref 0 {vdd}
 IREF viref iref 2u
-* the reference source cannot lift its pin above its own supply
-XREFCLAMP viref viref iref viref sg13_hv_pmos w=1u l=1u
 
 VPH1 ph1 0 0
 VPH2 ph2 0 {vcore}

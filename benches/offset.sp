@@ -9,8 +9,6 @@ VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
 VIREF viref 0 pwl(0 0 1u {vdd})
 IREF viref iref pwl(0 0 1u 2u)
-* the reference source cannot lift its pin above its own supply
-XREFCLAMP viref viref iref viref sg13_hv_pmos w=1u l=1u
 
 * The input dwells at 0.1 V from power-up until two ping-pong cycles after READY,
 * then climbs in steps of 0.2 V every 5 us (one cycle), each 1 us before a handover,

@@ -6,9 +6,7 @@ danpong startup: bias currents from each supply order and from PD release after 
 VDD vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd})
 VCORE vcore 0 pwl(0 0 {core_start} 0 {core_start+1u} {vcore})
 VIREF viref 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd})
-IREF viref iref 2u
-* the reference source cannot lift its pin above its own supply
-XREFCLAMP viref viref iref viref sg13_hv_pmos w=1u l=1u
+IREF viref iref pwl(0 0 {vdd_start} 0 {vdd_start+1u} 2u)
 
 VIN vin 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd/2})
 RIN vin inp 1k

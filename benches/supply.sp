@@ -6,8 +6,6 @@ VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
 VIREF viref 0 pwl(0 0 1u {vdd})
 IREF viref iref pwl(0 0 1u 2u)
-* the reference source cannot lift its pin above its own supply
-XREFCLAMP viref viref iref viref sg13_hv_pmos w=1u l=1u
 
 VIN vin 0 pwl(0 0 1u {vdd/2})
 RIN vin inp 1k
