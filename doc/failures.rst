@@ -44,13 +44,14 @@ delay releasing CORE_RST (4.59 us) and the sequencer starting. The bias cell alo
 same VCORE ramp, runs through its power-on release without trouble. The cause is not found yet.
 
 What was done: 1 pF on the IREF pin inside the bias cell, which a real reference wire needs as a
-filter anyway and which moved the follow and offset failures past their records; a compliance
-clamp on the benches' reference source, so that it cannot lift the pin above its own supply; and
-for each bench the integration settings that complete at tt. follow, wakeup, supply and
+filter anyway and which moved the follow and offset failures past their records; and for each
+bench the integration settings that complete at tt. follow, wakeup, supply and
 powerdown use gear; thd and offset use trapezoidal steps (gear completed too, in 20% more time);
 startup uses gear with steps of at most 2 ns, and wakeup gear with steps of at most 5 ns and
 ``rshunt`` of 1 TOhm (the shunt alone still stopped in the ramp). A run that stops at another corner
-is not measured and fails its rows. It is open.
+is not measured and fails its rows. A pMOS clamp on the benches' reference source, meant to keep
+it from lifting the pin above its own supply, made the thd, supply and startup ramps stop near
+0.25 us and was taken out again. It is open.
 
 Measurement faults in the follow bench
 --------------------------------------
