@@ -50,46 +50,46 @@ cells/danpong.spice.
 
 ## Results
 
-Figures at typical (tt, 3.3 V, 27 C) on the schematic, each from a `signoff sim
-signoff/danpong.toml BENCH --corner tt` run of the named bench on 2026-12-23 with the circuit as
-committed here; mismatch figures are the worst of the row's fixed-seed samples. CI repeats every
-run at every corner on each landing, and signoff/pending lists what is not met yet.
+Figures on the schematic from the whole `signoff run` of 2026-12-23 on this circuit (CI's own
+run, every bench at every corner), unless a row says otherwise. Mismatch figures are the worst of
+the row's fixed-seed samples that completed. signoff/pending lists every row that is not met,
+with its reason.
 
-| row | limit | value at tt | state | netlist | run |
-|---|---|---|---|---|---|
-| function_typical, function | at most 5 mV | 3.10 mV (2.70 mV at ff_hot) | met at tt | schematic | follow |
-| function_typical_handovers, function_handovers | at least 4 | 4 | met at tt | schematic | follow |
-| thd | at most -60 dB | -70.9 dB (-73.2 dB at ff_hot) | met at tt | schematic | thd |
-| thd_mismatch | at most -60 dB | -69.2 dB, 5 samples | met | schematic | thd, samples |
-| offset | at most 0.5 mV | 0.56 mV, sample 1 of 8 | pending | schematic | offset, samples |
-| phase_margin | at least 55 deg | not measured | pending | schematic | loop |
-| unity_gain | at least 3 MHz | not measured | pending | schematic | loop |
-| quiescent_current | at most 700 uA | 304 uA | met | schematic | supply |
-| powerdown_current | at most 2 uA | 0.66 uA (0.77 uA at ff_hot) | met at tt | schematic | powerdown |
-| wakeup | at most 20 us | 15.4 us | met at tt | schematic | wakeup |
-| autozero_stability | at least 55 deg | not measured | pending | schematic | autozero |
-| output_stage_loop | at most 0.9 | not measured | pending | schematic | output_loop |
-| bias_startup | at most 5 us | 2.81 us (2.46 us at ff_hot) | met at tt | schematic | startup |
-| model_agreement | within 3 dB | model not built | pending | | model |
-| sequencer_bench, sequencer_reset | no failures, no unknown outputs | not built | pending | | sequencer |
-| flow_routing, flow_slack_slow, flow_slack_fast | no violations, no negative slack | not built | pending | | flow |
-| thd_1k (stretch) | -72 dB | model not built | stretch | | model |
-| noise (stretch) | 80 nV/rtHz | not measured | stretch | schematic | noise |
+| row | limit | tt | ss_cold | ff_hot | state | netlist | bench |
+|---|---|---|---|---|---|---|---|
+| function_typical, function | at most 5 mV | 3.10 mV | 1.75 mV | 2.70 mV | met | schematic | follow |
+| function_typical_handovers, function_handovers | at least 4 | 4 | 4 | 4 | met | schematic | follow |
+| thd | at most -60 dB | -70.9 dB | -66.7 dB | -73.2 dB | met | schematic | thd |
+| thd_mismatch | at most -60 dB | -69.2 dB, 1 of 5 runs | | | pending | schematic | thd |
+| offset | at most 0.5 mV | 1.83 mV | 0.65 mV | 2.92 mV | pending | schematic | offset |
+| phase_margin | at least 55 deg | not measured | | | pending | schematic | loop |
+| unity_gain | at least 3 MHz | not measured | | | pending | schematic | loop |
+| quiescent_current | at most 700 uA | run stopped (304 uA in an earlier run) | | | pending | schematic | supply |
+| powerdown_current | at most 2 uA | run stopped | run stopped | 0.77 uA | pending | schematic | powerdown |
+| wakeup | at most 20 us | 15.4 us | 9.59 us | 9.10 us | met | schematic | wakeup |
+| autozero_stability | at least 55 deg | not measured | | | pending | schematic | autozero |
+| output_stage_loop | at most 0.9 | not measured | | | pending | schematic | output_loop |
+| bias_startup | at most 5 us | 3.07 us | run stopped | 2.75 us | pending | schematic | startup |
+| model_agreement | within 3 dB | model not built | | | pending | | model |
+| sequencer_bench, sequencer_reset | no failures, no unknown outputs | not built | | | pending | | sequencer |
+| flow_routing, flow_slack_slow, flow_slack_fast | no violations, no negative slack | not built | | | pending | | flow |
+| thd_1k (stretch) | -72 dB | model not built | | | stretch | | model |
+| noise (stretch) | 80 nV/rtHz | not measured | | | stretch | schematic | noise |
 
 The project's own rows, from the design review:
 
-| row | limit | value at tt | state | run |
-|---|---|---|---|---|
-| nonoverlap_min | at least 1 ns | 3.76 ns (3.14 ns at ff_hot) | met at tt | follow |
-| nonoverlap_max | at most 10 ns | 3.89 ns | met at tt | follow |
-| powerdown_out_leakage | at most 1 uA | 0.4 nA (5 nA at ff_hot) | met at tt | powerdown |
-| wakeup_out_idle | at most 1 uA | 40 uA for about 1 ns | pending | wakeup |
-| startup_ready_held | at most 0.1 of VCORE | below 1e-5 | met at tt | startup |
+| row | limit | tt | ss_cold | ff_hot | state | bench |
+|---|---|---|---|---|---|---|
+| nonoverlap_min | at least 1 ns | 3.76 ns | 4.62 ns | 3.14 ns | met | follow |
+| nonoverlap_max | at most 10 ns | 3.89 ns | 4.92 ns | 3.22 ns | met | follow |
+| powerdown_out_leakage | at most 1 uA | run stopped | run stopped | under 5 nA | pending | powerdown |
+| wakeup_out_idle | at most 1 uA | 40 uA for 1 ns | 52 uA | 31 uA | pending | wakeup |
+| startup_ready_held | at most 0.1 of VCORE | below 1e-5 | run stopped | below 1e-5 | pending | startup |
 
-The follow figure compares OUT with the INP pin, which the switches kick by up to 2.3 mV for
-about a nanosecond at each handover. The offset figure comes from the offset record of mismatch
-sample 1, read with the bench's post script. The powerdown, wakeup and startup figures are from
-runs after the last change to the output stage and the benches' settings.
+"Run stopped" is a transient run that ended with "timestep too small", which the design failure
+notes describe; such a row is not measured and stays pending. "Not measured" rows need a DC
+operating point that ngspice does not find yet. The follow figure compares OUT with the INP pin,
+which the switches kick by up to 2.3 mV for about a nanosecond at each handover.
 
 ## Sign-off
 
