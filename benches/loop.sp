@@ -4,8 +4,11 @@ danpong loop: follower loop gain of either half, switches static, 0.1 V to VDD -
 
 VDD vdd 0 {vdd}
 VCORE vcore 0 {vcore}
+* reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 {vdd}
-IREF viref iref 2u
+ISET gref 0 2u
+XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
+XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
 * static phases: half A carries the signal, half B zeroes (swapped by alter below)
 VPH1 ph1 0 0
@@ -36,10 +39,12 @@ CBREAK inn inj 1k
 VINJ inj 0 dc 0 ac 1
 
 .control
+* Each point starts from plain Newton on the ac's own operating point. Every old plot is
+* destroyed first, so a point whose analysis fails leaves no plot and is counted as failed.
 let pm_worst = 1000
 let fu_worst = 1e12
+let failed = 0
 let points = 0
-let expected = 0
 foreach half 1 2
   if $half = 2
     alter vph1 dc = $&vcore_param
@@ -50,32 +55,48 @@ foreach half 1 2
   let cm = 0.1
   while cm < vdd_param - 0.05
     alter vin dc = $&cm
+    destroy all
     ac dec 40 1k 100meg
-    let gain = -v(out)/v(inn)
-    let mag = db(gain)
-    let phase = 180 + cph(gain)*180/pi
-    let fu = -1
-    let pm = -1000
-    meas ac fu when mag=0 fall=1
-    meas ac pm find phase when mag=0 fall=1
-    let fu_mhz = fu/1e6
-    echo "half $half cm $&cm V: fu $&fu_mhz MHz, margin $&pm deg"
-    if pm < pm_worst
-      let pm_worst = pm
+    strcmp stale "$curplot" "const"
+    if $stale = 0
+      echo "half $half cm $&cm V: no operating point"
+      let failed = failed + 1
+    else
+      let gain = -v(out)/v(inn)
+      let mag = db(gain)
+      * cph is continuous but may start a turn away: bring its first point into (-180, 180]
+      let phase = cph(gain)*180/pi
+      let turns = floor((phase[0] + 180)/360)
+      let phase = phase - 360*turns
+      let low_gain = mag[0]
+      let fu = -1
+      let pm = -1000
+      meas ac fu when mag=0 fall=1
+      meas ac phase_fu find phase when mag=0 fall=1
+      let pm = 180 + phase_fu
+      let fu_mhz = fu/1e6
+      echo "half $half cm $&cm V: fu $&fu_mhz MHz, margin $&pm deg, gain at 1 kHz $&low_gain dB"
+      * the running worst lives in the const plot, which destroy leaves alone
+      set fu_now = "$&fu_mhz"
+      set pm_now = "$&pm"
+      setplot const
+      if $fu_now < 0
+        let failed = failed + 1
+      end
+      if $pm_now < pm_worst
+        let pm_worst = $pm_now
+      end
+      if $fu_now < fu_worst
+        let fu_worst = $fu_now
+      end
     end
-    if fu_mhz < fu_worst
-      let fu_worst = fu_mhz
-    end
-    if fu > 0 & pm > -1000
-      let points = points + 1
-    end
+    let points = points + 1
     let cm = cm + 0.1
-    let expected = expected + 1
   end
 end
-* a failed meas keeps its old value, so every point must have printed fresh figures
-if points = expected
-  echo "points = $&points"
+echo "points = $&points"
+echo "failed_points = $&failed"
+if failed = 0
   echo "phase_margin_deg = $&pm_worst"
   echo "unity_gain_mhz = $&fu_worst"
 end
