@@ -5,8 +5,11 @@ danpong noise: input-referred noise of the follower, switches static, estimated 
 
 VDD vdd 0 {vdd}
 VCORE vcore 0 {vcore}
+* reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 {vdd}
-IREF viref iref 2u
+ISET gref 0 2u
+XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
+XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
 VPH1 ph1 0 0
 VPH2 ph2 0 {vcore}
@@ -23,12 +26,25 @@ RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 {vdd/2}
 
+* offset capacitors held at VZ for DC, as in the loop bench
+RHOLDAN xdut.xhalfa.capn xdut.vz 1T
+RHOLDAP xdut.xhalfa.capp xdut.vz 1T
+RHOLDBN xdut.xhalfb.capn xdut.vz 1T
+RHOLDBP xdut.xhalfb.capp xdut.vz 1T
+
 .control
+* plain Newton from zero for the operating point
 noise v(out) vin dec 10 1k 100k
 setplot noise1
-meas noise density find inoise_spectrum at=10k
-let density_nv = density*1e9
-echo "density_nv = $&density_nv"
+* meas does not run on a noise plot, so the density is read by index: point 10 is 10 kHz
+let at_khz = frequency[10]/1e3
+echo "density taken at $&at_khz kHz"
+let density_nv = inoise_spectrum[10]*1e9
+let density_1k_nv = inoise_spectrum[0]*1e9
+echo "density_1k_nv = $&density_1k_nv"
+if abs(at_khz - 10) < 0.01
+  echo "density_nv = $&density_nv"
+end
 rusage all
 .endc
 .end
