@@ -1,74 +1,69 @@
-danpong offset: follower residual offset per half, common mode 0.1 V to VDD - 0.1 V
+danpong offset: follower residual offset of each half over the common-mode range, climbing and descending
 .include ../cells/danpong_half.spice
 .include ../cells/danpong_core.spice
 .include ../build/sequencer/danpong_sequencer_cosim.spice
 
-* supplies ramp in 1 us with PD high, PD falls at 1.5 us; READY rises near 11.35 us
-* and the halves hand over every 2.5 us from 13.85 us at tt
+* PD falls at 5 us, once CORE_RST has let go at every corner, so the phases run on
+* the same schedule everywhere: READY at 13.85 us, handovers every 2.5 us from there
 VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
+* reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 pwl(0 0 1u {vdd})
-IREF viref iref pwl(0 0 1u 2u)
-
-* The input dwells at 0.1 V from power-up until two ping-pong cycles after READY,
-* then climbs in steps of 0.2 V every 5 us (one cycle), each 1 us before a handover,
-* to VDD - 0.1 V; the last levels repeat VDD - 0.1 V where VDD is below 3.6 V.
-VIN vin 0 pwl(0 0
-+ 1u 0.1
-+ 22.85u 0.1
-+ 22.90u {min(0.3, vdd-0.1)}
-+ 27.85u {min(0.3, vdd-0.1)}
-+ 27.90u {min(0.5, vdd-0.1)}
-+ 32.85u {min(0.5, vdd-0.1)}
-+ 32.90u {min(0.7, vdd-0.1)}
-+ 37.85u {min(0.7, vdd-0.1)}
-+ 37.90u {min(0.9, vdd-0.1)}
-+ 42.85u {min(0.9, vdd-0.1)}
-+ 42.90u {min(1.1, vdd-0.1)}
-+ 47.85u {min(1.1, vdd-0.1)}
-+ 47.90u {min(1.3, vdd-0.1)}
-+ 52.85u {min(1.3, vdd-0.1)}
-+ 52.90u {min(1.5, vdd-0.1)}
-+ 57.85u {min(1.5, vdd-0.1)}
-+ 57.90u {min(1.7, vdd-0.1)}
-+ 62.85u {min(1.7, vdd-0.1)}
-+ 62.90u {min(1.9, vdd-0.1)}
-+ 67.85u {min(1.9, vdd-0.1)}
-+ 67.90u {min(2.1, vdd-0.1)}
-+ 72.85u {min(2.1, vdd-0.1)}
-+ 72.90u {min(2.3, vdd-0.1)}
-+ 77.85u {min(2.3, vdd-0.1)}
-+ 77.90u {min(2.5, vdd-0.1)}
-+ 82.85u {min(2.5, vdd-0.1)}
-+ 82.90u {min(2.7, vdd-0.1)}
-+ 87.85u {min(2.7, vdd-0.1)}
-+ 87.90u {min(2.9, vdd-0.1)}
-+ 92.85u {min(2.9, vdd-0.1)}
-+ 92.90u {min(3.1, vdd-0.1)}
-+ 97.85u {min(3.1, vdd-0.1)}
-+ 97.90u {min(3.3, vdd-0.1)}
-+ 102.85u {min(3.3, vdd-0.1)}
-+ 102.90u {min(3.5, vdd-0.1)})
-RIN vin inp 1k
+ISET gref 0 pwl(0 0 1u 2u)
+XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
+XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
 VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
 RCLK clk_src clk 100
-VPD pd_src 0 pwl(0 0 1u {vcore} 1.5u {vcore} 1.501u 0)
+VPD pd_src 0 pwl(0 0 1u {vcore} 5u {vcore} 5.001u 0)
 RPD pd_src pd 100
 
+* VMID of this run, sampled at 12 us and held, so the levels near the steering
+* crossover follow the corner and the sample
+EHOLD vmid_copy 0 xdut.vmid 0 1
+SHOLD vmid_copy held sample 0 hold_switch
+CHOLD held 0 1n
+VSAMPLE sample 0 pwl(0 1 12u 1 12.001u 0)
+.model hold_switch sw(vt=0.5 ron=100 roff=1e15)
+
+* input levels: each is VWEIGHT times the held VMID plus VABS. A level starts 200 ns after
+* a handover and lasts three phases. The half that comes in first was zeroed at the
+* previous level, and then each half carries one whole phase after zeroing at the new
+* one, the first of them from 200 ns into its zeroing.
+.param first=21.55u span=7.5u edge=50n
+VABS abs 0 pwl(0 0.1
++ {first+0*span} 0.1 {first+0*span+edge} -0.10
++ {first+1*span} -0.10 {first+1*span+edge} -0.05
++ {first+2*span} -0.05 {first+2*span+edge} 0
++ {first+3*span} 0 {first+3*span+edge} 0.05
++ {first+4*span} 0.05 {first+4*span+edge} 0.10
++ {first+5*span} 0.10 {first+5*span+edge} {vdd-0.1}
++ {first+6*span} {vdd-0.1} {first+6*span+edge} {vdd/2}
++ {first+7*span} {vdd/2} {first+7*span+edge} 0.04
++ {first+8*span} 0.04 {first+8*span+edge} -0.04
++ {first+9*span} -0.04 {first+9*span+edge} -0.12
++ {first+10*span} -0.12 {first+10*span+edge} 0.1)
+VWEIGHT weight 0 pwl(0 0
++ {first+0*span} 0 {first+0*span+edge} 1
++ {first+5*span} 1 {first+5*span+edge} 0
++ {first+7*span} 0 {first+7*span+edge} 1
++ {first+10*span} 1 {first+10*span+edge} 0)
+BIN vin 0 v = v(abs) + v(weight)*v(held)
+RIN vin inp 1k
+
 * the state flops run in Icarus, the phase gates and delay chain stay transistors
-XDUT inp out out iref ph1 ph2 ph3 ph4 rel en core_rst vdd vcore 0 danpong_core
-XSEQ clk pd core_rst ph1 ph2 ph3 ph4 rel ready en vcore 0 danpong_sequencer_cosim
+XDUT inp out out iref ph1 ph2 ph3 ph4 rel_seq en core_rst vdd vcore 0 danpong_core
+XSEQ clk pd core_rst ph1 ph2 ph3 ph4 rel_seq ready en vcore 0 danpong_sequencer_cosim
 
 * load
 RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
-.tran 10n 109u uic
+.tran 10n 104u uic
 * trapezoidal steps, as in the thd bench, to hold the record under 5 CPU-minutes
 .options method=trap
-.save v(vin) v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h)
+.save v(vin) v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h) v(held)
 
 .control
 * ngspice drops trtol to 1 when a deck has 'A' devices (the co-simulated
@@ -78,7 +73,7 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-wrdata offset.txt v(vin) v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h)
+wrdata offset.txt v(vin) v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h) v(held)
 rusage all
 .endc
 .end

@@ -155,3 +155,42 @@ check "extremes of nothing fail" {
 check "gate records of unequal length fail" {
     fails_with "*unequal length*" {analysis::switch_drive {0 1} {1} 3.3}
 }
+
+# offset windows: handovers every 2.5 us, the input steps from 0.1 V to 0.5 V at 5.2 us
+set window_times {}
+set window_drive {}
+for {set i 0} {$i <= 1300} {incr i} {
+    set t [expr {$i * 10e-9}]
+    lappend window_times $t
+    lappend window_drive [expr {$t < 5.2e-6 ? 0.1 : ($t < 5.25e-6 ? 0.1 + 0.4 * ($t - 5.2e-6) / 50e-9 : 0.5)}]
+}
+set window_handovers {0 2.5e-6 5e-6 7.5e-6 10e-6 12.5e-6}
+check "offset windows: settled, first after the step, settled again" {
+    set windows [analysis::offset_windows $window_times $window_drive $window_handovers 300e-9 700e-9 0 1e-3]
+    set kinds [lmap window $windows {lindex $window 0}]
+    expr {$kinds eq {settled first settled}
+          && abs([lindex $windows 0 1] - 2.8e-6) < 1e-12
+          && abs([lindex $windows 1 1] - 5.95e-6) < 15e-9 && abs([lindex $windows 1 2] - 7.5e-6) < 1e-12
+          && abs([lindex $windows 2 1] - 10.3e-6) < 1e-12}
+}
+check "offset windows: the half that zeroed across the step is not judged" {
+    set windows [analysis::offset_windows $window_times $window_drive $window_handovers 300e-9 700e-9 0 1e-3]
+    expr {[lsearch -index 1 -real $windows 7.8e-6] < 0}
+}
+check "offset windows: a step too late in its phase is not judged" {
+    set windows [analysis::offset_windows $window_times $window_drive {0 2.5e-6 5e-6 5.8e-6} 300e-9 700e-9 0 1e-3]
+    expr {[lsearch -index 0 $windows first] < 0}
+}
+check "offset windows: too few handovers give none" {
+    expr {[llength [analysis::offset_windows $window_times $window_drive {0 2.5e-6} 300e-9 700e-9 0 1e-3]] == 0}
+}
+check "offset windows: a step early in a zeroing counts as zeroed at the new level" {
+    set windows [analysis::offset_windows $window_times $window_drive $window_handovers 300e-9 700e-9 300e-9 1e-3]
+    set kinds [lmap window $windows {lindex $window 0}]
+    expr {$kinds eq {settled first settled settled} && abs([lindex $windows 2 1] - 7.8e-6) < 1e-12}
+}
+check "offset windows: a step late in a zeroing does not" {
+    set windows [analysis::offset_windows $window_times $window_drive $window_handovers 300e-9 700e-9 200e-9 1e-3]
+    set kinds [lmap window $windows {lindex $window 0}]
+    expr {$kinds eq {settled first settled}}
+}

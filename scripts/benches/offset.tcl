@@ -1,6 +1,4 @@
-# offset bench: each half's mean OUT - INP over each phase it carries, per
-# common-mode level, and the peak of OUT against the input source within 300 ns
-# after each handover
+# offset bench: each half's mean OUT - INP over the phases it carries, at each input level
 
 source [file join [file dirname [info script]] .. measure analysis.tcl]
 source [file join [file dirname [info script]] common.tcl]
@@ -17,80 +15,58 @@ foreach a $out b $inp {
     lappend error [expr {$a - $b}]
 }
 
+# every edge of PH2H from the release on is a handover; half A carries while it is high
 set released [bench::first [wave::crossings $times [wave::column $table v(ready)] [expr {[bench::vcore] / 2}] rise] "READY never rose"]
 set handovers {}
 foreach edge [wave::crossings $times $phase [expr {$vdd / 2}]] {
-    if {$edge > $released + 1e-6} {
+    if {$edge > $released - 100e-9} {
         lappend handovers $edge
     }
 }
-if {[llength $handovers] < 2} {
-    error "offset: fewer than two handovers after READY"
-}
 
-# a phase counts when the input source holds within 5 mV from 200 ns before
-# its handover to the end of its window. The window is the microsecond from
-# 300 ns after the handover, so that both phases of a 5 us level, which starts
-# 1 us before a handover, are judged. The pin itself is kicked at each handover,
-# so the source is what tells the levels apart.
-set skip 300e-9
-set window 1.0e-6
-set worst_mean 0.0
-set worst_peak 0.0
-array set means {}
-array set peaks {}
-foreach handover $handovers {
-    set start [expr {$handover + $skip}]
-    set stop [expr {$start + $window}]
-    if {$stop > [lindex $times end]} {
-        break
-    }
-    set low Inf
-    set high -Inf
-    foreach t $times v $drive {
-        if {$t >= $handover - 200e-9 && $t <= $stop} {
-            set low [expr {min($low, $v)}]
-            set high [expr {max($high, $v)}]
-        }
-    }
-    if {$high - $low > 5e-3} {
-        continue
-    }
-    set level [expr {round([wave::mean $times $drive $start $stop] * 10) * 100}]
-    set half [expr {[wave::at $times $phase [expr {$handover + 1e-6}]] > $vdd / 2 ? "a" : "b"}]
+# The source, not the pin, tells the levels apart, because the switches kick the pin at
+# every handover. A settled phase is judged from 300 ns after its handover, the phase
+# after a step from 700 ns after the step.
+set windows [analysis::offset_windows $times $drive $handovers 300e-9 700e-9 300e-9 1e-3]
+array set settled {}
+set first {}
+foreach window $windows {
+    lassign $window kind start stop
+    set middle [expr {0.5 * ($start + $stop)}]
+    set half [expr {[wave::at $times $phase $middle] > $vdd / 2 ? "a" : "b"}]
+    set level [expr {round([wave::mean $times $drive $start $stop] * 1000)}]
     set mean [wave::mean $times $error $start $stop]
-    set peak [wave::max_difference $times $out $drive $handover [expr {$handover + $skip}]]
-    set key [format "%s_cm%04d" $half $level]
-    if {![info exists means($key)] || abs($mean) > abs($means($key))} {
-        set means($key) $mean
-    }
-    if {![info exists peaks($key)] || $peak > $peaks($key)} {
-        set peaks($key) $peak
+    puts [format "%-7s half %s at %4d mV, %7.3f to %7.3f us: %8.1f uV" $kind $half $level \
+        [expr {$start * 1e6}] [expr {$stop * 1e6}] [expr {$mean * 1e6}]]
+    if {$kind eq "first"} {
+        lappend first $mean
+    } else {
+        lappend settled($level) $half $mean
     }
 }
 
-# every level from 0.1 V to VDD - 0.1 V, 0.2 V apart, needs both halves
-set levels {}
-for {set mv 100} {$mv < round(($vdd - 0.1) * 1000) - 1} {incr mv 200} {
-    lappend levels $mv
-}
-lappend levels [expr {round(($vdd - 0.1) * 10) * 100}]
-foreach mv $levels {
+# each level must have been carried by both halves after zeroing there
+set worst {}
+foreach level [lsort -integer [array names settled]] {
+    array unset by_half
+    foreach {half mean} $settled($level) {
+        lappend by_half($half) $mean
+    }
     foreach half {a b} {
-        set key [format "%s_cm%04d" $half $mv]
-        if {![info exists means($key)]} {
-            error "offset: no clean phase of half $half at $mv mV"
+        if {![info exists by_half($half)]} {
+            error "offset: half $half carries no settled phase at $level mV"
         }
+        lappend worst {*}$by_half($half)
     }
 }
-
-foreach key [lsort [array names means]] {
-    bench::figure ${key}_uv [expr {$means($key) * 1e6}]
-    bench::figure ${key}_peak_uv [expr {$peaks($key) * 1e6}]
+# the deck steps through 12 levels, two of them at 0.1 V, with 11 steps
+if {[array size settled] < 11 || [llength $first] < 11} {
+    error "offset: [array size settled] levels and [llength $first] steps judged, the deck makes 11 of each"
 }
-set worst_mean [analysis::worst [lmap key [array names means] {set means($key)}]]
-set worst_peak [analysis::worst [lmap key [array names peaks] {set peaks($key)}]]
-bench::figure levels [llength $levels]
-bench::figure offset_mv [expr {$worst_mean * 1e3}]
-bench::figure peak_mv [expr {$worst_peak * 1e3}]
+
+bench::figure vmid_v [lindex [wave::column $table v(held)] end]
+bench::figure levels [array size settled]
+bench::figure steps [llength $first]
+bench::figure offset_mv [expr {[analysis::worst $worst] * 1e3}]
+bench::figure first_phase_mv [expr {[analysis::worst $first] * 1e3}]
 bench::analysis_time

@@ -143,3 +143,44 @@ proc analysis::extremes {values} {
     set sorted [lsort -real $values]
     return [list [lindex $sorted 0] [lindex $sorted end]]
 }
+
+# Sorts the phases between successive handovers by what the half that carries the
+# signal saw at its last zeroing, which took the whole phase before. A phase is
+# "settled" when the input held within tolerance from grace after the start of that
+# zeroing to its own end, so that the half zeroed at this level, and "first" when the
+# input held through the whole zeroing and moved once inside the phase, at least a
+# settling time before its end. Returns a list of
+# {kind start stop} windows for the means; the first phase has no zeroing before it
+# in the list and is left out, as is every other phase.
+proc analysis::offset_windows {times drive handovers skip settle grace tolerance} {
+    set windows {}
+    for {set i 1} {$i < [llength $handovers] - 1} {incr i} {
+        set zeroing [lindex $handovers [expr {$i - 1}]]
+        set start [lindex $handovers $i]
+        set stop [lindex $handovers [expr {$i + 1}]]
+        if {$stop > [lindex $times end]} {
+            break
+        }
+        set final [wave::at $times $drive $stop]
+        set before [wave::at $times $drive $start]
+        set last_move -Inf
+        set zeroing_moved 0
+        foreach t $times v $drive {
+            if {$t < $zeroing || $t > $stop} {
+                continue
+            }
+            if {$t <= $start && abs($v - $before) > $tolerance} {
+                set zeroing_moved 1
+            }
+            if {abs($v - $final) > $tolerance} {
+                set last_move $t
+            }
+        }
+        if {$last_move < $zeroing + $grace} {
+            lappend windows [list settled [expr {$start + $skip}] $stop]
+        } elseif {!$zeroing_moved && $last_move >= $start && $last_move + $settle < $stop} {
+            lappend windows [list first [expr {$last_move + $settle}] $stop]
+        }
+    }
+    return $windows
+}
