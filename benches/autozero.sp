@@ -4,8 +4,11 @@ danpong autozero: offset-cancellation loop of each transconductor, broken at the
 
 VDD vdd 0 {vdd}
 VCORE vcore 0 {vcore}
+* reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 {vdd}
-IREF viref iref 2u
+ISET gref 0 2u
+XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
+XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 VENH enh 0 {vdd}
 VENHB enhb 0 0
 XBIAS iref enh enhb vbn vbnc vbp vbpc vmid nocore core_rst vdd vcore 0 danpong_bias
@@ -37,7 +40,9 @@ let worst = 1000
 let points = 0
 * nMOS-input side from 1.0 V to VDD - 0.1 V, pMOS-input side from 0.1 V to VDD - 1.3 V
 foreach side n p
-  if $side eq n
+  * a bare n in an if is read as a vector name, so the side is compared as a string
+  strcmp nside $side "n"
+  if $nside = 0
     alter vinjn ac = 1
     alter vinjp ac = 0
     let cm = 1.0
@@ -49,13 +54,13 @@ foreach side n p
     let cm_stop = vdd_param - 1.3
   end
   while cm <= cm_stop + 1e-3
-    if $side eq n
+    if $nside = 0
       alter vcmn dc = $&cm
     else
       alter vcmp dc = $&cm
     end
     ac dec 40 1k 1g
-    if $side eq n
+    if $nside = 0
       let gain = -v(outn)/v(secn)
     else
       let gain = -v(outp)/v(secp)

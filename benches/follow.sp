@@ -7,8 +7,11 @@ danpong follow: whole circuit as a unity-gain follower at mid-supply, from power
 * The run starts from 0 V everywhere: the supplies ramp in 1 us with PD high.
 VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
+* reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 pwl(0 0 1u {vdd})
-IREF viref iref pwl(0 0 1u 2u)
+ISET gref 0 pwl(0 0 1u 2u)
+XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
+XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
 * input at mid-supply through 1 kOhm
 VIN vin 0 pwl(0 0 1u {vdd/2})

@@ -5,8 +5,11 @@ danpong startup: bias currents from each supply order and from PD release after 
 .param vdd_start=0 core_start=2u pd_fall=0 pd_high=0
 VDD vdd 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd})
 VCORE vcore 0 pwl(0 0 {core_start} 0 {core_start+1u} {vcore})
+* reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd})
-IREF viref iref pwl(0 0 {vdd_start} 0 {vdd_start+1u} 2u)
+ISET gref 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} 2u)
+XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
+XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
 VIN vin 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd/2})
 RIN vin inp 1k

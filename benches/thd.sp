@@ -6,8 +6,11 @@ danpong thd: follower with a 20 kHz input of VDD - 0.4 V peak-to-peak at mid-sup
 * supplies ramp in 1 us with PD high, PD falls at 1.5 us
 VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
+* reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 pwl(0 0 1u {vdd})
-IREF viref iref pwl(0 0 1u 2u)
+ISET gref 0 pwl(0 0 1u 2u)
+XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
+XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
 * The sine starts at 12 us, after READY, from mid-supply through 1 kOhm.
 VIN vin 0 sin({vdd/2} {(vdd-0.4)/2} 20k 12u)

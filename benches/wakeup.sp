@@ -6,8 +6,11 @@ danpong wakeup: supply ramp with PD high, then power-down release to a settled o
 * supplies ramp together in 1 us, PD held high until 2 us
 VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
+* reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 pwl(0 0 1u {vdd})
-IREF viref iref pwl(0 0 1u 2u)
+ISET gref 0 pwl(0 0 1u 2u)
+XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
+XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
 VIN vin 0 pwl(0 0 1u {vdd/2})
 RIN vin inp 1k
