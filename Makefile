@@ -24,18 +24,30 @@ tools:
 sequencer: tools
 	tclsh scripts/build_sequencer.tcl
 
+# every bench runs even when one fails; the rows' states are printed together at the end
 benches: sequencer
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@mkdir -p build/make
+	@rm -f build/make/*.log
+	@status=0; \
+	for bench in $(BENCHES); do \
+	  echo "bench $$bench"; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/make/$$bench.log 2>&1 || status=1; \
+	  grep -q "^row " build/make/$$bench.log || { echo "$$bench gave no row, see build/make/$$bench.log"; status=1; }; \
+	done; \
+	echo; echo "rows at tt:"; \
+	grep -h "^row " build/make/*.log; \
+	if grep -h "^row " build/make/*.log | grep -qv ", met "; then status=1; fi; \
+	exit $$status
 
 selftest: tools
 	tclsh tests/run.tcl
 
 signoff: sequencer
-	@for config in $(CONFIGS); do \
-	  signoff run $$config || exit 1; \
-	done
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"
