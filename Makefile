@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := follow supply powerdown wakeup startup loop autozero output_loop noise thd offset
 TOOLS := ngspice yosys iverilog vvp tclsh signoff
 
-.PHONY: all tools sequencer benches test selftest signoff pending wakeup-ic clean
+.PHONY: all tools sequencer benches test selftest signoff pending crossings wakeup-ic clean
 
 all: benches
 
@@ -54,6 +54,10 @@ pending:
 	@cat signoff/pending
 
 test: selftest signoff pending
+
+# each block's shortest bench at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: sequencer
+	tclsh scripts/crossings.tcl
 
 # D4: wake-up from offset capacitors charged to 0 V and to VDD, outside CI
 wakeup-ic: sequencer
