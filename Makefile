@@ -9,11 +9,11 @@ export TMPDIR ?= /tmp
 CONFIG := signoff/danpong.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := follow supply powerdown wakeup startup loop autozero output_loop noise thd offset
-TOOLS := ngspice yosys iverilog vvp tclsh signoff
+TOOLS := ngspice yosys iverilog vvp tclsh magic signoff
 
-.PHONY: all tools sequencer benches test selftest signoff pending crossings wakeup-ic clean
+.PHONY: all tools sequencer layout benches test selftest signoff pending crossings wakeup-ic clean
 
-all: benches
+all: layout benches
 
 tools:
 	@for tool in $(TOOLS); do \
@@ -23,6 +23,14 @@ tools:
 
 sequencer: tools
 	tclsh scripts/build_sequencer.tcl
+
+# the drawn half from the kit's device generators, and its picture
+# Magic exits 0 after a script error, so the script deletes the old GDS first and the
+# new one is checked here.
+layout: tools
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/danpong_half.tcl </dev/null
+	test -s build/layout/danpong_half.gds
+	tclsh layout/danpong_half_png.tcl
 
 # every bench runs even when one fails; the rows' states are printed together at the end
 benches: sequencer
@@ -42,7 +50,7 @@ benches: sequencer
 selftest: tools
 	tclsh tests/run.tcl
 
-signoff: sequencer
+signoff: sequencer layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
