@@ -1,34 +1,36 @@
 * danpong nMOS-input folded-cascode transconductor
 * The INP device sits on the output branch, so X falls as INP rises (the output stage inverts).
-* TAIL and CTAIL are sunk by the half's gm steering; with both at zero every current here is zero.
+* TAIL and CTAIL are sunk by the half's gm steering, which never takes them below a quarter of
+* full, so the zeroing loop keeps its gain and every current here scales with the tail.
 .subckt danpong_ota_n INP INM OUT SECP SECM TAIL CTAIL VBPC VBNC VDD VSS
 
-* main pair, up to 10 uA tail
-XM1 FA INM TAIL VSS sg13_hv_nmos w=48u l=1u ng=4  $ 6.5 uA, weak inversion for gm/Id
-XM2 FB INP TAIL VSS sg13_hv_nmos w=48u l=1u ng=4
+* main pair, 2.4 to 11.6 uA tail
+XM1 FA INM TAIL VSS sg13_hv_nmos w=64u l=0.5u ng=8  $ 0.05 uA a square: weak inversion, so gm follows the steered current
+XM2 FB INP TAIL VSS sg13_hv_nmos w=64u l=0.5u ng=8
 
 * control pair, copies the main pair's state
-XM3 CD INP CTAIL VSS sg13_hv_nmos w=24u l=1u ng=2  $ half the main pair, same current density
-XM4 CD INM CTAIL VSS sg13_hv_nmos w=24u l=1u ng=2
-XMPD CD CD VDD VDD sg13_hv_pmos w=20u l=4u ng=2  $ up to 6.5 uA, long for matching
+XM3 CD INP CTAIL VSS sg13_hv_nmos w=32u l=0.5u ng=4  $ half the main pair, same current density
+XM4 CD INM CTAIL VSS sg13_hv_nmos w=32u l=0.5u ng=4
+XMPD CD CD VDD VDD sg13_hv_pmos w=20u l=2u ng=2
+XMKA CD VBNC VSS VSS sg13_hv_nmos w=0.3u l=40u  $ keep-alive, well under 1% of the diode current
 
-* output sources scaled by the control pair
-XMT1 FA CD VDD VDD sg13_hv_pmos w=40u l=4u ng=4  $ 2x the diode: pair half plus fold
-XMT2 FB CD VDD VDD sg13_hv_pmos w=40u l=4u ng=4
-XMT3 ST CD VDD VDD sg13_hv_pmos w=8u l=4u  $ 2 uA secondary tail, gm ratio 1:5
+* output sources scaled by the control diode
+XMT1 FA CD VDD VDD sg13_hv_pmos w=40u l=2u ng=4  $ twice the diode: pair half plus fold
+XMT2 FB CD VDD VDD sg13_hv_pmos w=40u l=2u ng=4
+XMT3 ST CD VDD VDD sg13_hv_pmos w=9.7u l=2u  $ 0.25 of the main tail: secondary gm one fifth of the main pair's
 
 * secondary pair, offset correction
-XM5 NB SECP ST ST sg13_hv_pmos w=8u l=2u           $ SECP drains on the output side; bulk on source for headroom
-XM6 NA SECM ST ST sg13_hv_pmos w=8u l=2u
+XM5 NB SECP ST ST sg13_hv_pmos w=48u l=0.4u ng=4  $ deep weak inversion, so its gm tracks the main pair from a quarter to full tail; SECP drains on the output side, bulk on source for headroom
+XM6 NA SECM ST ST sg13_hv_pmos w=48u l=0.4u ng=4
 
 * folding cascodes
-XMC1 OA VBPC FA VDD sg13_hv_pmos w=10u l=1u
-XMC2 OUT VBPC FB VDD sg13_hv_pmos w=10u l=1u
+XMC1 OA VBPC FA VDD sg13_hv_pmos w=24u l=1u ng=2  $ replica density at full tail, so the fold sources keep 0.25 V
+XMC2 OUT VBPC FB VDD sg13_hv_pmos w=24u l=1u ng=2
 
 * low-voltage cascode mirror
-XMNC1 OA VBNC NA VSS sg13_hv_nmos w=6u l=2u
-XMNC2 OUT VBNC NB VSS sg13_hv_nmos w=6u l=2u
-XMN1 NA OA VSS VSS sg13_hv_nmos w=8u l=4u  $ 8 uA fold plus secondary half
-XMN2 NB OA VSS VSS sg13_hv_nmos w=8u l=4u
+XMNC1 OA VBNC NA VSS sg13_hv_nmos w=7u l=1u  $ replica density
+XMNC2 OUT VBNC NB VSS sg13_hv_nmos w=7u l=1u
+XMN1 NA OA VSS VSS sg13_hv_nmos w=16u l=2u ng=2  $ 7 uA: fold plus secondary half
+XMN2 NB OA VSS VSS sg13_hv_nmos w=16u l=2u ng=2
 
 .ends danpong_ota_n

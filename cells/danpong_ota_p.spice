@@ -1,34 +1,35 @@
 * danpong pMOS-input folded-cascode transconductor
 * Complement of danpong_ota_n; the INP device again sits on the output branch.
-* TAIL and CTAIL are sourced by the half's gm steering; with both at zero every current here is zero.
+* TAIL and CTAIL are sourced by the half's gm steering, never below a quarter of full.
 .subckt danpong_ota_p INP INM OUT SECP SECM TAIL CTAIL VBPC VBNC VDD VSS
 
-* main pair, up to 10 uA tail
-XM1 FA INM TAIL VDD sg13_hv_pmos w=96u l=1u ng=8  $ 8 uA, weak inversion for gm/Id
-XM2 FB INP TAIL VDD sg13_hv_pmos w=96u l=1u ng=8
+* main pair, 2.9 to 13.8 uA tail
+XM1 FA INM TAIL VDD sg13_hv_pmos w=112u l=0.4u ng=8  $ 0.025 uA a square: weak inversion, so gm follows the steered current
+XM2 FB INP TAIL VDD sg13_hv_pmos w=112u l=0.4u ng=8
 
 * control pair, copies the main pair's state
-XM3 CD INP CTAIL VDD sg13_hv_pmos w=48u l=1u ng=4  $ half the main pair, same current density
-XM4 CD INM CTAIL VDD sg13_hv_pmos w=48u l=1u ng=4
-XMND CD CD VSS VSS sg13_hv_nmos w=5u l=4u  $ up to 8 uA, long for matching
+XM3 CD INP CTAIL VDD sg13_hv_pmos w=56u l=0.4u ng=4  $ half the main pair, same current density
+XM4 CD INM CTAIL VDD sg13_hv_pmos w=56u l=0.4u ng=4
+XMND CD CD VSS VSS sg13_hv_nmos w=20u l=2u ng=2
+XMKA CD VBPC VDD VDD sg13_hv_pmos w=0.3u l=40u  $ keep-alive, well under 1% of the diode current
 
-* output sinks scaled by the control pair
-XMB1 FA CD VSS VSS sg13_hv_nmos w=10u l=4u  $ 2x the diode: pair half plus fold
-XMB2 FB CD VSS VSS sg13_hv_nmos w=10u l=4u
-XMB3 ST CD VSS VSS sg13_hv_nmos w=2u l=4u  $ 2 uA secondary tail, gm ratio 1:5
+* output sinks scaled by the control diode
+XMB1 FA CD VSS VSS sg13_hv_nmos w=40u l=2u ng=4  $ twice the diode: pair half plus fold
+XMB2 FB CD VSS VSS sg13_hv_nmos w=40u l=2u ng=4
+XMB3 ST CD VSS VSS sg13_hv_nmos w=6.75u l=2u  $ 0.17 of the main tail: secondary gm one fifth of the main pair's
 
 * secondary pair, offset correction
-XM5 PB SECP ST VSS sg13_hv_nmos w=4u l=2u  $ SECP drains on the output side for negative feedback
-XM6 PA SECM ST VSS sg13_hv_nmos w=4u l=2u
+XM5 PB SECP ST VSS sg13_hv_nmos w=12u l=0.5u ng=2  $ weak inversion, tracks the main pair from a quarter to full tail; SECP drains on the output side
+XM6 PA SECM ST VSS sg13_hv_nmos w=12u l=0.5u ng=2
 
 * folding cascodes
-XMC1 OA VBNC FA VSS sg13_hv_nmos w=5u l=1u
-XMC2 OUT VBNC FB VSS sg13_hv_nmos w=5u l=1u
+XMC1 OA VBNC FA VSS sg13_hv_nmos w=7u l=1u  $ replica density at full tail, so the fold sinks keep 0.25 V
+XMC2 OUT VBNC FB VSS sg13_hv_nmos w=7u l=1u
 
 * low-voltage cascode mirror
-XMPC1 OA VBPC PA VDD sg13_hv_pmos w=24u l=2u
-XMPC2 OUT VBPC PB VDD sg13_hv_pmos w=24u l=2u
-XMP1 PA OA VDD VDD sg13_hv_pmos w=32u l=4u  $ 8 uA fold plus secondary half
-XMP2 PB OA VDD VDD sg13_hv_pmos w=32u l=4u
+XMPC1 OA VBPC PA VDD sg13_hv_pmos w=32u l=1u ng=4  $ replica density
+XMPC2 OUT VBPC PB VDD sg13_hv_pmos w=32u l=1u ng=4
+XMP1 PA OA VDD VDD sg13_hv_pmos w=32u l=2u ng=4  $ 8 uA: fold plus secondary half
+XMP2 PB OA VDD VDD sg13_hv_pmos w=32u l=2u ng=4
 
 .ends danpong_ota_p

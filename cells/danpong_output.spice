@@ -8,24 +8,24 @@ XM2 P2 VMID TAIL VSS sg13_hv_nmos w=120u l=0.5u ng=12
 XMT TAIL VBN VSS VSS sg13_hv_nmos w=24u l=4u ng=2
 
 * pMOS branch loads and 10x source device
-XMP1 P1 P1 VDD VDD sg13_hv_pmos w=12u l=0.4u ng=8
-XMP2 P2 P2 VDD VDD sg13_hv_pmos w=12u l=0.4u ng=8
-XMPO OUT P2 VDD VDD sg13_hv_pmos w=120u l=0.4u ng=80
+XMP1 P1 P1 VDD VDD sg13_hv_pmos w=48u l=0.4u ng=8  $ a tenth of XMPO, matching XMP2
+XMP2 P2 P2 VDD VDD sg13_hv_pmos w=48u l=0.4u ng=8
+XMPO OUT P2 VDD VDD sg13_hv_pmos w=480u l=0.4u ng=80  $ 0.25 uA a square at 300 uA, so 0.1 V from VDD it is barely in triode
 
 * X-side current folded down to the 10x sink device
-XMP1C N1 P1 VDD VDD sg13_hv_pmos w=10.5u l=0.4u ng=7
-XMN1 N1 N1 VSS VSS sg13_hv_nmos w=12u l=0.7u ng=8
-XMNO OUT N1 VSS VSS sg13_hv_nmos w=120u l=0.7u ng=80
+XMP1C N1 P1 VDD VDD sg13_hv_pmos w=42u l=0.4u ng=7
+XMN1 N1 N1 VSS VSS sg13_hv_nmos w=42u l=0.7u ng=6  $ a tenth of XMNO
+XMNO OUT N1 VSS VSS sg13_hv_nmos w=420u l=0.7u ng=60  $ l = 0.7 um: at 0.5 um the drain-induced shift doubled its idle current at the top rail
 
 * adaptive bias: A = (1/8)(4) = 0.5 times |I1 - I2| into the tail
-XMP2C N2 P2 VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+XMP2C N2 P2 VDD VDD sg13_hv_pmos w=6u l=0.4u
 XMN2 N2 N2 VSS VSS sg13_hv_nmos w=1u l=0.5u
-XMS1P S1 P1 VDD VDD sg13_hv_pmos w=1.5u l=0.4u
+XMS1P S1 P1 VDD VDD sg13_hv_pmos w=6u l=0.4u
 XMS1N S1 N2 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMD1 S1 S1 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMA1 TAIL S1 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
-XMS2P S2 P2 VDD VDD sg13_hv_pmos w=1.5u l=0.4u
-XMS2N S2 N1 VSS VSS sg13_hv_nmos w=1.7u l=0.7u
+XMS2P S2 P2 VDD VDD sg13_hv_pmos w=6u l=0.4u
+XMS2N S2 N1 VSS VSS sg13_hv_nmos w=6u l=0.7u
 XMD2 S2 S2 VSS VSS sg13_hv_nmos w=1u l=0.5u
 XMA2 TAIL S2 VSS VSS sg13_hv_nmos w=4u l=0.5u ng=4
 
@@ -47,7 +47,7 @@ XMCLN X RELHB OUT VSS sg13_hv_nmos w=2u l=0.45u
 XMCLP X RELH OUT VDD sg13_hv_pmos w=2u l=0.4u
 
 * Miller network
-XRZ X CZ VSS rppd w=1u l=2u
+XRZ X CZ VSS rppd w=1u l=6u  $ about 1.6 kOhm: past 1/gm of the output stage, the zero adds 8 degrees near 5 MHz
 XCC CZ OUT cap_cmim w=57.7u l=57.7u
 
 * VZ buffer
