@@ -34,9 +34,4 @@ XPNP CAPN ENH VZ VDD sg13_hv_pmos w=2u l=0.4u
 XPPN CAPP ENHB VZ VSS sg13_hv_nmos w=1u l=0.45u
 XPPP CAPP ENH VZ VDD sg13_hv_pmos w=2u l=0.4u
 
-* estimated wire loads
-Cwire_inm INM VSS 20f
-Cwire_capn CAPN VSS 15f
-Cwire_capp CAPP VSS 15f
-
 .ends danpong_switches
