@@ -1,6 +1,8 @@
-danpong autozero: offset-cancellation loop of each transconductor, broken at the secondary gate
-* Each transconductor zeroes with its minus input on INP and its output on the offset capacitor.
-* The tails are the full steered currents that the half gives a transconductor at these common modes.
+danpong autozero: zeroing loop of each transconductor, broken at its secondary gate
+.include ../cells/danpong_ota_n.spice
+.include ../cells/danpong_ota_p.spice
+.include ../cells/danpong_switches.spice
+.include ../cells/danpong_steering.spice
 
 VDD vdd 0 {vdd}
 VCORE vcore 0 {vcore}
@@ -9,78 +11,165 @@ VIREF viref 0 {vdd}
 ISET gref 0 2u
 XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
 XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
+
+* bias enabled, zeroing switches closed, signal switches open, output held
 VENH enh 0 {vdd}
 VENHB enhb 0 0
+VZERO zero 0 {vdd}
+VZEROB zerob 0 0
+VSIG sig 0 0
+VSIGB sigb 0 {vdd}
+VRELH relh 0 0
+VRELHB relhb 0 {vdd}
 XBIAS iref enh enhb vbn vbnc vbp vbpc vmid nocore core_rst vdd vcore 0 danpong_bias
 
-VCMN cmn 0 1.2
-VCMP cmp 0 1.2
-VVZ vz 0 1.4
+* The output stage is held unreleased with X at VMID, so its VZ buffer drives the offset
+* capacitors' bottom plates from a quiescent X.
+BX x 0 v = v(vmid)
+XOUT x out vz vmid enh enhb relh relhb vbn vbnc vbp vbpc vdd 0 danpong_output
+RLOAD out mid 10k
+CLOAD out mid 50p
+VMIDL mid 0 {vdd/2}
 
-* nMOS-input transconductor
-XOTAN cmn cmn outn secn vz tailn ctailn vbpc vbnc vdd 0 danpong_ota_n
-ITAILN tailn 0 13u
-ICTAILN ctailn 0 6.5u
-XCAPN secn vz cap_cmim w=57.5u l=57.5u
-LBREAKN outn secn 1k
+* the zeroing half: both transconductors with their steered tails, switches and capacitors
+VCM cm 0 1.2
+XST cm vmid tailn ctailn tailp ctailp vbp vdd 0 danpong_steering
+XOTAN cm inm outn secn vz tailn ctailn vbpc vbnc vdd 0 danpong_ota_n
+XOTAP cm inm outp secp vz tailp ctailp vbpc vbnc vdd 0 danpong_ota_p
+XSW cm cm inm outn outp capn capp x vz zero zerob sig sigb enh enhb vdd 0 danpong_switches
+
+* loops broken at the secondary gates: closed for DC, AC injected
+LBREAKN capn secn 1k
 CBREAKN secn injn 1k
 VINJN injn 0 dc 0 ac 1
-
-* pMOS-input transconductor
-XOTAP cmp cmp outp secp vz tailp ctailp vbpc vbnc vdd 0 danpong_ota_p
-ITAILP vdd tailp 16u
-ICTAILP vdd ctailp 8u
-XCAPP secp vz cap_cmim w=57.5u l=57.5u
-LBREAKP outp secp 1k
+LBREAKP capp secp 1k
 CBREAKP secp injp 1k
 VINJP injp 0 dc 0 ac 0
 
+* a second pair of transconductors, outputs held at VZ, for the main and secondary gm
+XSTG cm vmid tailng ctailng tailpg ctailpg vbp vdd 0 danpong_steering
+VMAINN inmn cm dc 0 ac 0
+VSECN secng vz dc 0 ac 0
+XOTANG cm inmn outng secng vz tailng ctailng vbpc vbnc vdd 0 danpong_ota_n
+VOUTN outng vz 0
+VMAINP inmp cm dc 0 ac 0
+VSECP secpg vz dc 0 ac 0
+XOTAPG cm inmp outpg secpg vz tailpg ctailpg vbpc vbnc vdd 0 danpong_ota_p
+VOUTP outpg vz 0
+
 .control
+* plain Newton from zero at every point; a point that finds no operating point leaves
+* no plot and fails the bench. The running figures live in the const plot.
 let worst = 1000
+let failed = 0
 let points = 0
-* nMOS-input side from 1.0 V to VDD - 0.1 V, pMOS-input side from 0.1 V to VDD - 1.3 V
-foreach side n p
-  * a bare n in an if is read as a vector name, so the side is compared as a string
-  strcmp nside $side "n"
-  if $nside = 0
-    alter vinjn ac = 1
-    alter vinjp ac = 0
-    let cm = 1.0
-    let cm_stop = vdd_param - 0.1
-  else
-    alter vinjn ac = 0
-    alter vinjp ac = 1
-    let cm = 0.1
-    let cm_stop = vdd_param - 1.3
-  end
-  while cm <= cm_stop + 1e-3
-    if $nside = 0
-      alter vcmn dc = $&cm
+let ratio_low = 1000
+let ratio_high = 0
+foreach side 1 2
+  let level = 0.1
+  while level < vdd_param - 0.05
+    alter vcm dc = $&level
+    if $side = 1
+      alter vinjn ac = 1
+      alter vinjp ac = 0
     else
-      alter vcmp dc = $&cm
+      alter vinjn ac = 0
+      alter vinjp ac = 1
     end
+
+    * loop gain
+    destroy all
     ac dec 40 1k 1g
-    if $nside = 0
-      let gain = -v(outn)/v(secn)
+    strcmp stale "$curplot" "const"
+    if $stale = 0
+      echo "side $side at $&level V: no operating point"
+      let failed = failed + 1
     else
-      let gain = -v(outp)/v(secp)
+      if $side = 1
+        let gain = -v(capn)/v(secn)
+      else
+        let gain = -v(capp)/v(secp)
+      end
+      let mag = db(gain)
+      let phase = cph(gain)*180/pi
+      let turns = floor((phase[0] + 180)/360)
+      let phase = phase - 360*turns
+      let low_gain = mag[0]
+      set low_now = "$&low_gain"
+      if vecmax(mag) > 0
+        meas ac crossing when mag=0 fall=1
+        meas ac phase_cross find phase when mag=0 fall=1
+        let margin = 180 + phase_cross
+        let crossing_mhz = crossing/1e6
+        set margin_now = "$&margin"
+        set crossing_now = "$&crossing_mhz"
+      else
+        set margin_now = "none"
+        set crossing_now = "none"
+      end
+
+      * main and secondary transconductance, output held at VZ
+      if $side = 1
+        alter vmainn ac = 1
+      else
+        alter vmainp ac = 1
+      end
+      ac lin 1 1k 1k
+      if $side = 1
+        let gm_main = abs(i(voutn))
+      else
+        let gm_main = abs(i(voutp))
+      end
+      set gm_main_now = "$&gm_main"
+      if $side = 1
+        alter vmainn ac = 0
+        alter vsecn ac = 1
+      else
+        alter vmainp ac = 0
+        alter vsecp ac = 1
+      end
+      ac lin 1 1k 1k
+      if $side = 1
+        let gm_sec = abs(i(voutn))
+        alter vsecn ac = 0
+      else
+        let gm_sec = abs(i(voutp))
+        alter vsecp ac = 0
+      end
+      let ratio = $gm_main_now/gm_sec
+      let gm_main_us = $gm_main_now*1e6
+      let expected_mhz = gm_sec/(2*pi*5p)/1e6
+      set ratio_now = "$&ratio"
+      echo "side $side at $&level V: gm $&gm_main_us uS, main to secondary $&ratio, loop gain at 1 kHz $low_now dB, crossing $crossing_now MHz (expected $&expected_mhz), margin $margin_now deg"
+
+      setplot const
+      strcmp none "$margin_now" "none"
+      if $none ne 0
+        if $margin_now < worst
+          let worst = $margin_now
+        end
+      end
+      * the ratio counts where the transconductor has at least half its tail
+      if $gm_main_now > 50e-6
+        if $ratio_now < ratio_low
+          let ratio_low = $ratio_now
+        end
+        if $ratio_now > ratio_high
+          let ratio_high = $ratio_now
+        end
+      end
+      let points = points + 1
     end
-    let mag = db(gain)
-    let phase = 180 + cph(gain)*180/pi
-    meas ac low find mag at=1k
-    meas ac ugf when mag=0 fall=1
-    meas ac margin find phase when mag=0 fall=1
-    let ugf_mhz = ugf/1e6
-    echo "ota $side cm $&cm V: dc gain $&low dB, ugf $&ugf_mhz MHz, margin $&margin deg"
-    if margin < worst
-      let worst = margin
-    end
-    let points = points + 1
-    let cm = cm + 0.5
+    let level = level + 0.2
   end
 end
 echo "points = $&points"
-echo "phase_margin_deg = $&worst"
+echo "failed_points = $&failed"
+echo "gm_ratio_low = $&ratio_low"
+echo "gm_ratio_high = $&ratio_high"
+if failed = 0
+  echo "phase_margin_deg = $&worst"
+end
 rusage all
 .endc
 .csparam vdd_param={vdd}
