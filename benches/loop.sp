@@ -26,10 +26,12 @@ CLOAD out mid 50p
 VMIDL mid 0 {vdd/2}
 
 * The offset capacitors of the half in the signal path float for DC. In a run they hold
-* what zeroing left, which with matched devices is VZ; 1 TOhm sets that here and is
-* far below every admittance at 1 kHz and above.
-RHOLDAN xdut.xhalfa.capn xdut.vz 1T
-RHOLDAP xdut.xhalfa.capp xdut.vz 1T
+* what zeroing left, which with matched devices is VZ, so 1 Ohm holds them there; at AC
+* it only stands for the 5 pF that ties each secondary gate to VZ. A hold of 1 TOhm lost
+* to the open zeroing switches' leakage of a few nS at ff_hot and moved the gates.
+* The zeroing half's capacitors sit in their own closed loops and are left free.
+RHOLDAN xdut.xhalfa.capn xdut.vz 1
+RHOLDAP xdut.xhalfa.capp xdut.vz 1
 RHOLDBN xdut.xhalfb.capn xdut.vz 1T
 RHOLDBP xdut.xhalfb.capp xdut.vz 1T
 
@@ -51,6 +53,10 @@ foreach half 1 2
     alter vph2 dc = 0
     alter vph3 dc = $&vcore_param
     alter vph4 dc = 0
+    alter rholdan = 1T
+    alter rholdap = 1T
+    alter rholdbn = 1
+    alter rholdbp = 1
   end
   let cm = 0.1
   while cm < vdd_param - 0.05

@@ -26,11 +26,9 @@ RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 {vdd/2}
 
-* offset capacitors held at VZ for DC, as in the loop bench
-RHOLDAN xdut.xhalfa.capn xdut.vz 1T
-RHOLDAP xdut.xhalfa.capp xdut.vz 1T
-RHOLDBN xdut.xhalfb.capn xdut.vz 1T
-RHOLDBP xdut.xhalfb.capp xdut.vz 1T
+* the signal half's offset capacitors held at VZ for DC, as in the loop bench
+RHOLDAN xdut.xhalfa.capn xdut.vz 1
+RHOLDAP xdut.xhalfa.capp xdut.vz 1
 
 .control
 * plain Newton from zero for the operating point
