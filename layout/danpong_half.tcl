@@ -8,16 +8,16 @@ set devices {
     XOTAN/XM3    nmos  32   0.5  4  XOTAN/CD  INP       CTAILN    VSS
     XOTAN/XM4    nmos  32   0.5  4  XOTAN/CD  INM       CTAILN    VSS
     XOTAN/XMPD   pmos  20   2    2  XOTAN/CD  XOTAN/CD  VDD       VDD
-    XOTAN/XMFL   nmos  1.6  4    1  XOTAN/CD  VBN       VSS       VSS
+    XOTAN/XMKA   nmos  0.3  40   1  XOTAN/CD  VBNC      VSS       VSS
     XOTAN/XMT1   pmos  40   2    4  XOTAN/FA  XOTAN/CD  VDD       VDD
     XOTAN/XMT2   pmos  40   2    4  XOTAN/FB  XOTAN/CD  VDD       VDD
-    XOTAN/XMT3   pmos  9.3  2    1  XOTAN/ST  XOTAN/CD  VDD       VDD
-    XOTAN/XM5    pmos  16   0.4  2  XOTAN/NB  CAPN      XOTAN/ST  XOTAN/ST
-    XOTAN/XM6    pmos  16   0.4  2  XOTAN/NA  VZ        XOTAN/ST  XOTAN/ST
-    XOTAN/XMC1   pmos  40   1    4  XOTAN/OA  VBPC      XOTAN/FA  VDD
-    XOTAN/XMC2   pmos  40   1    4  OUTN      VBPC      XOTAN/FB  VDD
-    XOTAN/XMNC1  nmos  12   1    2  XOTAN/OA  VBNC      XOTAN/NA  VSS
-    XOTAN/XMNC2  nmos  12   1    2  OUTN      VBNC      XOTAN/NB  VSS
+    XOTAN/XMT3   pmos  9.7  2    1  XOTAN/ST  XOTAN/CD  VDD       VDD
+    XOTAN/XM5    pmos  48   0.4  4  XOTAN/NB  CAPN      XOTAN/ST  XOTAN/ST
+    XOTAN/XM6    pmos  48   0.4  4  XOTAN/NA  VZ        XOTAN/ST  XOTAN/ST
+    XOTAN/XMC1   pmos  24   1    2  XOTAN/OA  VBPC      XOTAN/FA  VDD
+    XOTAN/XMC2   pmos  24   1    2  OUTN      VBPC      XOTAN/FB  VDD
+    XOTAN/XMNC1  nmos  7    1    1  XOTAN/OA  VBNC      XOTAN/NA  VSS
+    XOTAN/XMNC2  nmos  7    1    1  OUTN      VBNC      XOTAN/NB  VSS
     XOTAN/XMN1   nmos  16   2    2  XOTAN/NA  XOTAN/OA  VSS       VSS
     XOTAN/XMN2   nmos  16   2    2  XOTAN/NB  XOTAN/OA  VSS       VSS
 
@@ -26,16 +26,16 @@ set devices {
     XOTAP/XM3    pmos  56   0.4  4  XOTAP/CD  INP       CTAILP    VDD
     XOTAP/XM4    pmos  56   0.4  4  XOTAP/CD  INM       CTAILP    VDD
     XOTAP/XMND   nmos  20   2    2  XOTAP/CD  XOTAP/CD  VSS       VSS
-    XOTAP/XMFL   pmos  8    4    1  XOTAP/CD  VBP       VDD       VDD
+    XOTAP/XMKA   pmos  0.3  40   1  XOTAP/CD  VBPC      VDD       VDD
     XOTAP/XMB1   nmos  40   2    4  XOTAP/FA  XOTAP/CD  VSS       VSS
     XOTAP/XMB2   nmos  40   2    4  XOTAP/FB  XOTAP/CD  VSS       VSS
-    XOTAP/XMB3   nmos  5.4  2    1  XOTAP/ST  XOTAP/CD  VSS       VSS
+    XOTAP/XMB3   nmos  6.75 2    1  XOTAP/ST  XOTAP/CD  VSS       VSS
     XOTAP/XM5    nmos  12   0.5  2  XOTAP/PB  CAPP      XOTAP/ST  VSS
     XOTAP/XM6    nmos  12   0.5  2  XOTAP/PA  VZ        XOTAP/ST  VSS
-    XOTAP/XMC1   nmos  12   1    2  XOTAP/OA  VBNC      XOTAP/FA  VSS
-    XOTAP/XMC2   nmos  12   1    2  OUTP      VBNC      XOTAP/FB  VSS
-    XOTAP/XMPC1  pmos  48   1    4  XOTAP/OA  VBPC      XOTAP/PA  VDD
-    XOTAP/XMPC2  pmos  48   1    4  OUTP      VBPC      XOTAP/PB  VDD
+    XOTAP/XMC1   nmos  7    1    1  XOTAP/OA  VBNC      XOTAP/FA  VSS
+    XOTAP/XMC2   nmos  7    1    1  OUTP      VBNC      XOTAP/FB  VSS
+    XOTAP/XMPC1  pmos  32   1    4  XOTAP/OA  VBPC      XOTAP/PA  VDD
+    XOTAP/XMPC2  pmos  32   1    4  OUTP      VBPC      XOTAP/PB  VDD
     XOTAP/XMP1   pmos  32   2    4  XOTAP/PA  XOTAP/OA  VDD       VDD
     XOTAP/XMP2   pmos  32   2    4  XOTAP/PB  XOTAP/OA  VDD       VDD
 
@@ -60,21 +60,19 @@ set devices {
     XSW/XPPN     nmos  1    0.45 1  CAPP      ENHB      VZ        VSS
     XSW/XPPP     pmos  2    0.4  1  CAPP      ENH       VZ        VDD
 
-    XMS0         pmos  8    4    1  TS        VBP       VDD       VDD
-    XMSP         pmos  16   1    1  DP        INP       TS        VDD
-    XMSW         pmos  16   1    1  DN        VMID      TS        VDD
-    XKAP         pmos  0.3  12   1  DP        VBP       VDD       VDD
-    XKAN         pmos  0.3  12   1  DN        VBP       VDD       VDD
-    XDN          nmos  2    4    1  DN        DN        VSS       VSS
-    XTN          nmos  13   4    1  TAILN     DN        VSS       VSS
-    XTNC         nmos  6.5  4    1  CTAILN    DN        VSS       VSS
-    XDP          nmos  2    4    1  DP        DP        VSS       VSS
-    XDPC         nmos  2    4    1  DPP       DP        VSS       VSS
-    XDPP         pmos  8    4    1  DPP       DPP       VDD       VDD
-    XTP          pmos  64   4    1  TAILP     DPP       VDD       VDD
-    XTPC         pmos  32   4    1  CTAILP    DPP       VDD       VDD
-    XMFB         pmos  8    4    1  VBN       VBP       VDD       VDD
-    XMFD         nmos  2    4    1  VBN       VBN       VSS       VSS
+    XST/XMS0     pmos  8    4    1  XST/TS    VBP       VDD       VDD
+    XST/XMSP     pmos  16   1    1  XST/DP    INP       XST/TS    VDD
+    XST/XMSW     pmos  16   1    1  XST/DN    VMID      XST/TS    VDD
+    XST/XFLP     pmos  2    4    1  XST/DP    VBP       VDD       VDD
+    XST/XFLN     pmos  2    4    1  XST/DN    VBP       VDD       VDD
+    XST/XDN      nmos  2    4    1  XST/DN    XST/DN    VSS       VSS
+    XST/XTN      nmos  8.7  4    1  TAILN     XST/DN    VSS       VSS
+    XST/XTNC     nmos  4.35 4    1  CTAILN    XST/DN    VSS       VSS
+    XST/XDP      nmos  2    4    1  XST/DP    XST/DP    VSS       VSS
+    XST/XDPC     nmos  2    4    1  XST/DPP   XST/DP    VSS       VSS
+    XST/XDPP     pmos  8    4    1  XST/DPP   XST/DPP   VDD       VDD
+    XST/XTP      pmos  42.6 4    1  TAILP     XST/DPP   VDD       VDD
+    XST/XTPC     pmos  21.3 4    1  CTAILP    XST/DPP   VDD       VDD
 }
 
 # offset capacitors: name, top plate, bottom plate, w, l
@@ -88,6 +86,12 @@ set ports {INP INN X VZ ZERO ZEROB SIG SIGB ENH ENHB VMID VBP VBPC VBNC VDD VSS}
 # the switch drives climb on the right of the switch rows, away from the inputs
 set right_bus {ZERO ZEROB SIG SIGB ENH ENHB}
 
+# the switch rows face each other across one source and drain channel
+set shared_channels [dict create switches_p/sd switches_n/sd]
+
+# spines that keep their neighbouring lanes empty
+set spaced_nets {OUTN OUTP INM}
+
 # folding and spacing, um
 set widest_finger 14
 set unit_gap 0.34
@@ -100,38 +104,47 @@ set row_gap 1.0
 set well_gap 3.0
 set well_margin 0.7
 
-# rows, bottom to top: name, type, gates up or down, well net, left or centre, units
+# rows, bottom to top: name, type, gates up or down, well net, left, centre or an
+# earlier row to align with, units
 # A unit is {device fraction ?flip?}, {dummy device fraction} for one shorted finger
 # shaped like the fingers of that unit, {tap}, or {well net} to start a separate
 # well further along the row.
+#
+# The fold and source rows drive OUTN and OUTP, so they sit right under the switches,
+# with the fold row turned down to face the source row.
 set rows {
+    mirror pmos up VDD left {
+        {tap} {dummy XST/XFLP 1} {XST/XFLP 1} {XST/XMS0 1} {XST/XFLN 1} {dummy XST/XFLP 1} {tap}
+        {dummy XST/XDPP 1} {XST/XDPP 1} {tap} {dummy XST/XTP 1/2} {XST/XTP 1/2} {tap} {XST/XTPC 1} {tap} {XST/XTP 1/2} {dummy XST/XTP 1/2} {tap}
+    }
     sinks nmos up VSS left {
-        {tap} {dummy XTN 1/2} {XTNC 1} {XTN 1/2} {XDN 1} {XTN 1/2} {dummy XTN 1/2} {tap} {XDP 1} {XDPC 1} {dummy XDP 1} {tap}
-        {dummy XMFD 1} {XMFD 1} {XOTAN/XMFL 1} {dummy XMFD 1} {tap}
+        {tap} {dummy XST/XTN 1/2} {XST/XTNC 1} {XST/XTN 1/2} {XST/XDN 1} {XST/XTN 1/2} {dummy XST/XTN 1/2} {tap}
+        {XOTAN/XMKA 1} {tap}
         {dummy XOTAP/XMB1 1/2} {XOTAP/XMB1 1/2} {XOTAP/XMB2 1/2} {XOTAP/XMND 1} {XOTAP/XMB2 1/2} {XOTAP/XMB1 1/2}
         {XOTAP/XMB3 1} {dummy XOTAP/XMB3 1} {tap}
     }
-    fold nmos up VSS left {
-        {tap} {dummy XOTAN/XMN1 1/2} {XOTAN/XMN1 1/2} {XOTAN/XMN2 1/2} {XOTAN/XMN2 1/2} {XOTAN/XMN1 1/2} {dummy XOTAN/XMN1 1/2} {tap}
-        {dummy XOTAN/XMNC1 1/2} {XOTAN/XMNC1 1/2} {XOTAN/XMNC2 1/2} {XOTAN/XMNC2 1/2} {XOTAN/XMNC1 1/2} {dummy XOTAN/XMNC1 1/2} {tap}
-        {dummy XOTAN/XM1 1/4} {XOTAN/XM1 1/4} {XOTAN/XM2 1/4} {XOTAN/XM2 1/4} {XOTAN/XM1 1/4} {tap}
-        {XOTAN/XM1 1/4} {XOTAN/XM2 1/4} {XOTAN/XM2 1/4} {XOTAN/XM1 1/4} {dummy XOTAN/XM1 1/4}
-        {XOTAN/XM3 1/4} {XOTAN/XM4 1/4} {XOTAN/XM4 1/4} {XOTAN/XM3 1/4}
-        {XOTAN/XM3 1/4} {XOTAN/XM4 1/4} {XOTAN/XM4 1/4} {XOTAN/XM3 1/4} {dummy XOTAN/XM3 1/4} {tap}
-        {dummy XOTAP/XM5 1/2} {XOTAP/XM5 1/2} {XOTAP/XM6 1/2} {XOTAP/XM6 1/2} {XOTAP/XM5 1/2} {dummy XOTAP/XM5 1/2} {tap}
-        {dummy XOTAP/XMC1 1/2} {XOTAP/XMC1 1/2} {XOTAP/XMC2 1/2} {XOTAP/XMC2 1/2} {XOTAP/XMC1 1/2} {dummy XOTAP/XMC1 1/2} {tap}
-    }
     inputs pmos up VDD left {
-        {tap} {dummy XOTAP/XM1 1/8} {XOTAP/XM1 1/8} {XOTAP/XM2 1/8} {XOTAP/XM2 1/8} {XOTAP/XM1 1/8}
+        {tap} {XOTAP/XMKA 1} {tap}
+        {dummy XOTAP/XM1 1/8} {XOTAP/XM1 1/8} {XOTAP/XM2 1/8} {XOTAP/XM2 1/8} {XOTAP/XM1 1/8}
         {XOTAP/XM1 1/8} {XOTAP/XM2 1/8} {XOTAP/XM2 1/8} {XOTAP/XM1 1/8} {tap}
         {XOTAP/XM1 1/8} {XOTAP/XM2 1/8} {XOTAP/XM2 1/8} {XOTAP/XM1 1/8}
         {XOTAP/XM1 1/8} {XOTAP/XM2 1/8} {XOTAP/XM2 1/8} {XOTAP/XM1 1/8} {dummy XOTAP/XM1 1/8}
         {XOTAP/XM3 1/4} {XOTAP/XM4 1/4} {XOTAP/XM4 1/4} {XOTAP/XM3 1/4}
         {XOTAP/XM3 1/4} {XOTAP/XM4 1/4} {XOTAP/XM4 1/4} {XOTAP/XM3 1/4} {dummy XOTAP/XM3 1/4} {tap}
-        {dummy XMSP 1/2} {XMSP 1/2} {XMSW 1/2} {XMSW 1/2} {XMSP 1/2} {dummy XMSP 1/2} {tap}
-        {XKAP 1} {XKAN 1} {tap}
+        {dummy XST/XMSP 1/2} {XST/XMSP 1/2} {XST/XMSW 1/2} {XST/XMSW 1/2} {XST/XMSP 1/2} {dummy XST/XMSP 1/2} {tap}
         {well XOTAN/ST}
         {tap} {dummy XOTAN/XM5 1/2} {XOTAN/XM5 1/2} {XOTAN/XM6 1/2} {XOTAN/XM6 1/2} {XOTAN/XM5 1/2} {dummy XOTAN/XM5 1/2} {tap}
+    }
+    fold nmos down VSS left {
+        {tap} {dummy XOTAN/XMN1 1/2} {XOTAN/XMN1 1/2} {XOTAN/XMN2 1/2} {XOTAN/XMN2 1/2} {XOTAN/XMN1 1/2} {dummy XOTAN/XMN1 1/2} {tap}
+        {dummy XOTAN/XM1 1/4} {XOTAN/XM1 1/4} {XOTAN/XM2 1/4} {XOTAN/XM2 1/4} {XOTAN/XM1 1/4} {tap}
+        {XOTAN/XM1 1/4} {XOTAN/XM2 1/4} {XOTAN/XM2 1/4} {XOTAN/XM1 1/4} {dummy XOTAN/XM1 1/4}
+        {XOTAN/XM3 1/4} {XOTAN/XM4 1/4} {XOTAN/XM4 1/4} {XOTAN/XM3 1/4}
+        {XOTAN/XM3 1/4} {XOTAN/XM4 1/4} {XOTAN/XM4 1/4} {XOTAN/XM3 1/4} {dummy XOTAN/XM3 1/4} {tap}
+        {dummy XOTAP/XMC1 1/2} {XOTAP/XMC1 1/2} {XOTAP/XMC2 1/2} {XOTAP/XMC2 1/2} {XOTAP/XMC1 1/2} {dummy XOTAP/XMC1 1/2} {tap}
+        {dummy XOTAN/XMNC1 1/2} {XOTAN/XMNC1 1/2} {XOTAN/XMNC2 1/2} {XOTAN/XMNC2 1/2} {XOTAN/XMNC1 1/2} {dummy XOTAN/XMNC1 1/2} {tap}
+        {dummy XOTAP/XM5 1/2} {XOTAP/XM5 1/2} {XOTAP/XM6 1/2} {XOTAP/XM6 1/2} {XOTAP/XM5 1/2} {dummy XOTAP/XM5 1/2} {tap}
+        {XST/XDP 1} {XST/XDPC 1} {dummy XST/XDP 1} {tap}
     }
     sources pmos up VDD left {
         {tap} {dummy XOTAN/XMT1 1/2} {XOTAN/XMT1 1/2} {XOTAN/XMT2 1/2} {XOTAN/XMPD 1} {XOTAN/XMT2 1/2} {XOTAN/XMT1 1/2}
@@ -140,15 +153,11 @@ set rows {
         {dummy XOTAP/XMPC1 1/2} {XOTAP/XMPC1 1/2} {XOTAP/XMPC2 1/2} {XOTAP/XMPC2 1/2} {XOTAP/XMPC1 1/2} {dummy XOTAP/XMPC1 1/2} {tap}
         {dummy XOTAP/XMP1 1/2} {XOTAP/XMP1 1/2} {XOTAP/XMP2 1/2} {XOTAP/XMP2 1/2} {XOTAP/XMP1 1/2} {dummy XOTAP/XMP1 1/2} {tap}
     }
-    mirror pmos up VDD left {
-        {tap} {dummy XMS0 1} {XMS0 1} {XMFB 1} {XOTAP/XMFL 1} {dummy XMS0 1} {tap}
-        {dummy XDPP 1} {XDPP 1} {tap} {dummy XTP 1/2} {XTP 1/2} {tap} {XTPC 1} {tap} {XTP 1/2} {dummy XTP 1/2} {tap}
-    }
     switches_n nmos down VSS centre {
         {tap} {XSW/XPNN 1} {XSW/XDNN 1} {XSW/XONZN 1 flip} {XSW/XONSN 1} {XSW/XSZN 1}
         {XSW/XSSN 1 flip} {XSW/XOPSN 1 flip} {XSW/XOPZN 1} {XSW/XDPN 1 flip} {XSW/XPPN 1 flip} {tap}
     }
-    switches_p pmos up VDD centre {
+    switches_p pmos up VDD switches_n {
         {tap} {XSW/XPNP 1} {XSW/XDNP 1} {XSW/XONZP 1 flip} {XSW/XONSP 1} {XSW/XSZP 1}
         {XSW/XSSP 1 flip} {XSW/XOPSP 1 flip} {XSW/XOPZP 1} {XSW/XDPP 1 flip} {XSW/XPPP 1 flip} {tap}
     }
@@ -244,7 +253,12 @@ set instance_count 0
 proc row {name type orient well align units y_floor} {
     global unit_gap tap_gap tap_width tap_height placed instance_count
     global first_track track_pitch row_gap well_margin channel_edge channel_dir
-    global terminals channel_nets row_extent
+    global terminals channel_nets row_extent row_layout shared_channels
+    set sd_channel "$name/sd"
+    set gate_channel "$name/gate"
+    if {[dict exists $shared_channels $sd_channel]} {
+        set sd_channel [dict get $shared_channels $sd_channel]
+    }
 
     # Offsets of the generator's hv MOS, drawn with no vias: a finger pitch of l + 0.38,
     # source and drain metal1 0.26 wide centred 0.15 in from each diffusion edge, the
@@ -312,25 +326,46 @@ proc row {name type orient well align units y_floor} {
     set row_width $x
     lappend segments [list $segment_start $x]
 
+    # A row aligned to an earlier one takes its positions item by item, so that the
+    # stubs of both rows into a shared channel fall on the same columns.
+    if {$align ni {left centre}} {
+        set reference [dict get $row_layout $align]
+        if {[llength $reference] != [llength $layout] || [llength $segments] != 1} {
+            error "row $name does not follow row $align"
+        }
+        set aligned {}
+        foreach entry $layout other $reference {
+            if {[lindex $entry 0] ne [lindex $other 0] || [lindex $entry 2] > [lindex $other 2] + 1e-9} {
+                error "row $name does not follow row $align at [lindex $entry 3]"
+            }
+            lappend aligned [lreplace $entry 1 1 [lindex $other 1]]
+        }
+        set layout $aligned
+        lassign [dict get $row_extent $align] x0 x1
+        set row_width [expr {$x1 - $x0}]
+        set segments [list [list 0.0 $row_width]]
+    }
+    dict set row_layout $name $layout
+
     # channels: sources and drains on one side, gates on the other
     if {$orient eq "up"} {
-        set low "$name/sd"
-        set high "$name/gate"
+        set low $sd_channel
+        set high $gate_channel
     } else {
-        set low "$name/gate"
-        set high "$name/sd"
+        set low $gate_channel
+        set high $sd_channel
     }
     foreach entry $layout {
         if {[lindex $entry 0] eq "tap"} {
-            use_track "$name/sd" [lindex $entry 3]
+            use_track $sd_channel [lindex $entry 3]
             continue
         }
         lassign $entry - - - kind fingers finger_w l nets flip
         lassign $nets drain gate source
-        use_track "$name/sd" $source
-        use_track "$name/sd" $drain
+        use_track $sd_channel $source
+        use_track $sd_channel $drain
         if {$kind ne "dummy"} {
-            use_track "$name/gate" $gate
+            use_track $gate_channel $gate
         }
     }
     foreach channel [list $low $high] {
@@ -351,6 +386,11 @@ proc row {name type orient well align units y_floor} {
     set low_room [expr {$low_tracks ? $first_track + ($low_tracks - 1) * $track_pitch + 0.15 : 0.5}]
     set high_room [expr {$high_tracks ? $first_track + ($high_tracks - 1) * $track_pitch + 0.15 : 0.5}]
     set low_edge [expr {$y_floor + $row_gap + $low_room}]
+    set shared [dict exists $channel_edge $low]
+    if {$shared} {
+        # stand clear of the last track of the channel an earlier row opened
+        set low_edge [expr {[dict get $channel_edge $low] + [dict get $channel_dir $low] * (2 * $first_track + ($low_tracks - 1) * $track_pitch)}]
+    }
     if {$orient eq "up"} {
         set bottom $low_edge
         set high_edge [expr {$bottom + $tallest + 0.30}]
@@ -358,18 +398,22 @@ proc row {name type orient well align units y_floor} {
         set bottom [expr {$low_edge + 0.30}]
         set high_edge [expr {$bottom + $tallest}]
     }
-    dict set channel_edge $low $low_edge
-    dict set channel_dir $low -1
+    if {!$shared} {
+        dict set channel_edge $low $low_edge
+        dict set channel_dir $low -1
+    }
     dict set channel_edge $high $high_edge
     dict set channel_dir $high 1
 
     if {$align eq "centre"} {
         set x0 [expr {-$row_width / 2.0}]
-    } else {
+    } elseif {$align eq "left"} {
         set x0 $::left_edge
     }
 
+    set index -1
     foreach entry $layout {
+        incr index
         if {[lindex $entry 0] eq "tap"} {
             set tx [expr {$x0 + [lindex $entry 1]}]
             if {$orient eq "up"} {
@@ -379,9 +423,9 @@ proc row {name type orient well align units y_floor} {
             }
             set tie [lindex $entry 3]
             tap $type $tx $ty0
-            terminal "$name/sd" [expr {$tx + $tap_width / 2.0}] $tie
+            terminal $sd_channel [expr {$tx + $tap_width / 2.0}] $tie
             set sd_end [expr {$orient eq "up" ? $ty0 + 0.1 : $ty0 + $tap_height - 0.1}]
-            lappend ::stubs [list "$name/sd" [expr {$tx + $tap_width / 2.0}] $sd_end $tie]
+            lappend ::stubs [list $sd_channel [expr {$tx + $tap_width / 2.0}] $sd_end $tie]
             continue
         }
         lassign $entry - ux width kind fingers finger_w l nets flip
@@ -417,8 +461,8 @@ proc row {name type orient well align units y_floor} {
             } else {
                 set end [expr {$core_y + $finger_w - 0.17}]
             }
-            terminal "$name/sd" $cx $net
-            lappend ::stubs [list "$name/sd" $cx $end $net]
+            terminal $sd_channel $cx $net
+            lappend ::stubs [list $sd_channel $cx $end $net]
         }
         if {$kind eq "dummy"} {
             # gate shorted to the first column
@@ -437,8 +481,22 @@ proc row {name type orient well align units y_floor} {
             } else {
                 set end [expr {$core_y - 0.20}]
             }
-            terminal "$name/gate" $gx $gate
-            lappend ::stubs [list "$name/gate" $gx $end $gate]
+            terminal $gate_channel $gx $gate
+            lappend ::stubs [list $gate_channel $gx $end $gate]
+        }
+
+        # A pMOS longer than the latch-up distance (LU.a, 20 um to a well tie) has its
+        # middle out of reach of the ties at its ends, so the next tie is bent back over
+        # it, clear of the gate stub.
+        if {$type eq "pmos" && $width > 2 * (20.0 - $tap_gap) - 0.5} {
+            set next [lindex $layout [expr {$index + 1}]]
+            if {$orient ne "up" || $fingers != 1 || [lindex $next 0] ne "tap"} {
+                error "$kind is too long for its well ties"
+            }
+            set tx [expr {$x0 + [lindex $next 1]}]
+            set sy [expr {$core_y + $finger_w + 1.0}]
+            tie pmos $tx $core_y [expr {$tx + $tap_width}] [expr {$sy + $tap_width}]
+            tie pmos [expr {$gx + 1.0}] $sy [expr {$tx + $tap_width}] [expr {$sy + $tap_width}]
         }
     }
 
@@ -459,6 +517,10 @@ proc row {name type orient well align units y_floor} {
 # a substrate or well tie, contacted along its height
 proc tap {type x y} {
     global tap_width tap_height
+    tie $type $x $y [expr {$x + $tap_width}] [expr {$y + $tap_height}]
+}
+
+proc tie {type x0 y0 x1 y1} {
     if {$type eq "pmos"} {
         set diffusion hvnsd
         set contact hvnsc
@@ -466,9 +528,9 @@ proc tap {type x y} {
         set diffusion hvpsd
         set contact hvpsc
     }
-    rect $diffusion $x $y [expr {$x + $tap_width}] [expr {$y + $tap_height}]
-    rect $contact [expr {$x + 0.07}] [expr {$y + 0.07}] [expr {$x + $tap_width - 0.07}] [expr {$y + $tap_height - 0.07}]
-    rect m1 [expr {$x + 0.07}] [expr {$y + 0.02}] [expr {$x + $tap_width - 0.07}] [expr {$y + $tap_height - 0.02}]
+    rect $diffusion $x0 $y0 $x1 $y1
+    rect $contact [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
+    rect m1 [expr {$x0 + 0.07}] [expr {$y0 + 0.02}] [expr {$x1 - 0.07}] [expr {$y1 - 0.02}]
 }
 
 # build
@@ -481,6 +543,7 @@ box values 0 0 0 0
 set channel_edge [dict create]
 set channel_dir [dict create]
 set row_extent [dict create]
+set row_layout [dict create]
 
 # the capacitors fix the width: two side by side, mirrored about x = 0
 set cap_gap 3.0
@@ -571,7 +634,9 @@ foreach {name top bottom w l} $capacitors {
 }
 
 # Spines go in lanes 0.7 um apart, each as near the middle of its net's terminals as
-# a free lane allows. No quiet net may cross the switch rows' gate channels.
+# a free lane allows. No quiet net may cross the switch rows' gate channels. The spaced
+# nets choose first and keep the lanes beside them empty, which takes most of the
+# coupling off the transconductor outputs and INM.
 set switch_left 1e9
 set switch_right -1e9
 foreach name {switches_n switches_p} {
@@ -595,7 +660,7 @@ foreach name {switches_n switches_p} {
 }
 
 proc lane_free {x y0 y1 net} {
-    global lanes noisy_x0 noisy_x1 noisy_y right_bus switch_right
+    global lanes noisy_x0 noisy_x1 noisy_y right_bus switch_right spaced_nets
     if {[lsearch -exact $right_bus $net] < 0} {
         if {$x > $noisy_x0 && $x < $noisy_x1} {
             foreach span $noisy_y {
@@ -612,9 +677,16 @@ proc lane_free {x y0 y1 net} {
         }
     }
     set lane [expr {round($x / 0.7)}]
-    if {[info exists lanes($lane)]} {
-        foreach span $lanes($lane) {
-            if {$y0 < [lindex $span 1] + 1.0 && $y1 > [lindex $span 0] - 1.0} {
+    foreach near [list [expr {$lane - 1}] $lane [expr {$lane + 1}]] {
+        if {![info exists lanes($near)]} {
+            continue
+        }
+        foreach span $lanes($near) {
+            lassign $span low high other
+            if {$near != $lane && [lsearch -exact $spaced_nets $net] < 0 && [lsearch -exact $spaced_nets $other] < 0} {
+                continue
+            }
+            if {$y0 < $high + 1.0 && $y1 > $low - 1.0} {
                 return 0
             }
         }
@@ -630,10 +702,19 @@ set order {}
 dict for {net span} $spine_span {
     lappend order [list $net [expr {[tcl::mathfunc::max {*}$span] - [tcl::mathfunc::min {*}$span]}]]
 }
-set order [lsort -real -decreasing -index 1 $order]
+set spaced {}
+set others {}
+foreach entry [lsort -real -decreasing -index 1 $order] {
+    if {[lindex $entry 0] in $spaced_nets} {
+        lappend spaced $entry
+    } else {
+        lappend others $entry
+    }
+}
+set order [concat $spaced $others]
 foreach net $right_bus {
     set span [dict get $spine_span $net]
-    lappend lanes([expr {round($spine_x($net) / 0.7)}]) [list [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span]]
+    lappend lanes([expr {round($spine_x($net) / 0.7)}]) [list [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span] $net]
 }
 foreach entry $order {
     set net [lindex $entry 0]
@@ -657,7 +738,7 @@ foreach entry $order {
         }
     }
     set spine_x($net) [expr {$lane * 0.7}]
-    lappend lanes($lane) [list $y0 $y1]
+    lappend lanes($lane) [list $y0 $y1 $net]
 }
 
 # metal1 from every column, tie and gate to its track
