@@ -55,20 +55,29 @@ XCvbpc VBPC VDD cap_cmim w=18u l=18u  $ 0.5 pF
 XCvmid VMID VSS cap_cmim w=25u l=25u  $ 1 pF
 
 * VCORE presence, VDD domain
-* The pull-up is a 400 um long pMOS pair of about 75 nA. The detector must beat it at
-* VCORE = 1.0 V in ss_cold and lose to it at 0.5 V in ff_hot.
-XMdet core_n VCORE VSS VSS sg13_hv_nmos w=1u l=10u  $ sets the threshold near 0.7 V at tt
-XMleak1 leak_1 VSS VDD VDD sg13_hv_pmos w=0.3u l=200u  $ with the next, about 75 nA
-XMleak2 core_n VSS leak_1 VDD sg13_hv_pmos w=0.3u l=200u  $ as XMleak1
-XMnc_p1 core_b core_n VDD VDD sg13_hv_pmos w=0.3u l=4u  $ long, limits crowbar while core_n is slow
+* The pull-up copies the current of a stack of four diodes across VDD, so no node hangs on a
+* long channel and nothing else in the bias has to run. The current rises with VDD and
+* temperature (3 nA at ss_cold, 40 nA at tt, 115 nA at ff_hot), which moves the trip point
+* away from the limit at both ends: the detector trips at 0.62 to 0.79 V of VCORE.
+XMdet core_n VCORE VSS VSS sg13_hv_nmos w=0.5u l=10u  $ trips near 0.7 V at tt against the pull-up
+XMdet_ref1 det_g det_g VDD VDD sg13_hv_pmos w=0.5u l=10u  $ stack of four, 115 nA at ff_hot
+XMdet_ref2 det_2 det_2 det_g det_g sg13_hv_pmos w=0.5u l=10u  $ own well, as XMdet_ref1
+XMdet_ref3 det_3 det_3 det_2 det_2 sg13_hv_pmos w=0.5u l=10u  $ own well, as XMdet_ref1
+XMdet_ref4 det_3 det_3 VSS VSS sg13_hv_nmos w=0.5u l=10u  $ as XMdet_ref1
+XMdet_pull core_n det_g VDD VDD sg13_hv_pmos w=0.5u l=10u  $ 1:1 copy of the stack current
+XCdet core_n VDD cap_cmim w=6u l=6u  $ 55 fF, keeps core_n at VDD while VDD ramps and the stack is still off
+* A weak pull-up on core_b left NOCORE high until late in a DC solution, and its fall then
+* flipped every driver channel at once, where gmin stepping found no path.
+XMnc_p1 core_b core_n VDD VDD sg13_hv_pmos w=2u l=0.4u  $ strong, core_b settles before the weak nodes
 XMnc_n1 core_b core_n VSS VSS sg13_hv_nmos w=0.3u l=2u  $ long, limits crowbar while core_n is slow
 XMnc_p2 NOCORE core_b VDD VDD sg13_hv_pmos w=4u l=0.4u  $ drives seven driver channels
 XMnc_n2 NOCORE core_b VSS VSS sg13_hv_nmos w=2u l=0.45u  $ as XMnc_p2
 
 * bias-running flag, VCORE domain
-* off_n is left floating while ENH is high and VBN has not risen yet, which lasts
-* only until the bias starts.
+* XMoff_p2 holds off_n up while ENH is high and VBN has not risen yet. Left floating there,
+* off_n was kicked 0.4 V above VCORE by the ENH edge and the transient stopped at that edge.
 XMoff_p off_n ENH VCORE VCORE sg13_hv_pmos w=1u l=0.4u  $ hv gate for ENH, on with only VCORE across
+XMoff_p2 off_n VBN VCORE VCORE sg13_hv_pmos w=0.3u l=4u  $ under 5 nA once VBN is up, against 1 uA in XMoff_n2
 XMoff_n1 off_n ENH off_s VSS sg13_hv_nmos w=1u l=0.45u  $ hv gate for ENH, small
 XMoff_n2 off_s VBN VSS VSS sg13_hv_nmos w=1u l=4u  $ half a unit sink, conducts once VBN is up
 XMrun_p run off_n VCORE VCORE sg13_lv_pmos w=1u l=0.13u  $ logic size

@@ -2,39 +2,38 @@
 
 .subckt danpong_driver IN OUT OUTB NOCORE VDD VCORE VSS
 
-* NOCORE complement
-XMnb_p nocore_b NOCORE VDD VDD sg13_hv_pmos w=0.6u l=0.4u  $ minimum, drives two gates
-XMnb_n nocore_b NOCORE VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum, drives two gates
-
 * level shifter
-* The B side is pulled down by a common-gate device whose source is IN, so no
+* IN pulls ls_a down, and the common-gate device pulls ls_b down while IN is low, so no
 * complement of IN is needed at VCORE. Its current returns through the IN driver.
-XMa_in a_s IN VSS VSS sg13_hv_nmos w=3u l=0.45u  $ beats XMa_p with 1.08 V on the gate at ss_cold
-XMa_en ls_a nocore_b a_s VSS sg13_hv_nmos w=3u l=0.45u  $ series, same as XMa_in
-XMb_cg b_s VCORE IN VSS sg13_hv_nmos w=6u l=0.45u  $ twice XMa_in to offset the IN driver's resistance
-XMb_en ls_b nocore_b b_s VSS sg13_hv_nmos w=6u l=0.45u  $ series, same as XMb_cg
-XMb_off ls_b NOCORE VSS VSS sg13_hv_nmos w=0.6u l=0.45u  $ full VDD on the gate, beats XMb_p easily
-XMa_p ls_a ls_b VDD VDD sg13_hv_pmos w=0.5u l=1u  $ weak, so the pull-downs win at ss_cold
-XMb_p ls_b ls_a VDD VDD sg13_hv_pmos w=0.5u l=1u  $ weak, so the pull-downs win at ss_cold
+* NOCORE pulls ls_b down in parallel. An enable in series with the pull-downs left both
+* sides weak while NOCORE moved, and the pair then held its state against NOCORE.
+* The pMOS pair is 1 um wide because with 0.5 um ls_b settled late in a DC solution and
+* every channel flipped there, which stopped gmin stepping at INP = 0.1 V.
+XMa_in ls_a IN VSS VSS sg13_hv_nmos w=4u l=0.45u  $ beats XMa_p with 1.08 V on the gate at ss_cold
+XMb_cg ls_b VCORE IN VSS sg13_hv_nmos w=8u l=0.45u  $ twice XMa_in to offset the IN driver's resistance
+XMb_off ls_b NOCORE VSS VSS sg13_hv_nmos w=2u l=0.45u  $ full VDD on the gate, beats XMb_p at every corner
+XMa_p ls_a ls_b VDD VDD sg13_hv_pmos w=1u l=1u  $ weak, so the pull-downs win at ss_cold
+XMb_p ls_b ls_a VDD VDD sg13_hv_pmos w=1u l=1u  $ as XMa_p
 
-* first pseudodifferential stage
-XM1a_p s1_a ls_a VDD VDD sg13_hv_pmos w=3u l=0.4u  $ 3:1 for equal edges
-XM1a_n s1_a ls_a VSS VSS sg13_hv_nmos w=1u l=0.45u  $ light load on the level shifter
-XM1b_p s1_b ls_b VDD VDD sg13_hv_pmos w=3u l=0.4u  $ as XM1a_p
-XM1b_n s1_b ls_b VSS VSS sg13_hv_nmos w=1u l=0.45u  $ as XM1a_n
-XM1x_pa s1_a s1_b VDD VDD sg13_hv_pmos w=2.5u l=0.4u  $ cross pair near the main strength pulls the edges together
-XM1x_na s1_a s1_b VSS VSS sg13_hv_nmos w=0.7u l=0.45u  $ cross pair, as XM1x_pa
-XM1x_pb s1_b s1_a VDD VDD sg13_hv_pmos w=2.5u l=0.4u  $ as XM1x_pa
-XM1x_nb s1_b s1_a VSS VSS sg13_hv_nmos w=0.7u l=0.45u  $ as XM1x_na
+* ls_b alone drives both outputs, through one inverter on one side and an always-on pass
+* gate of the same delay on the other. There is no cross-coupled pair after the level
+* shifter. The pairs used to set the skew held a state against their input at DC.
+* OUT rises 0.3 ns later than it falls at tt and ff_hot, which adds to the non-overlap at
+* the switch gates. At ss_cold the fall is 0.2 ns later, because the common-gate pull-down
+* works through the IN driver.
+XM1_p mid ls_b VDD VDD sg13_hv_pmos w=3u l=0.4u  $ 3:1 for equal edges
+XM1_n mid ls_b VSS VSS sg13_hv_nmos w=1u l=0.45u  $ light load on the level shifter
 
-* second pseudodifferential stage
-XM2a_p OUTB s1_a VDD VDD sg13_hv_pmos w=10u l=0.4u  $ 100 fF in about 0.3 ns
-XM2a_n OUTB s1_a VSS VSS sg13_hv_nmos w=3u l=0.45u  $ 100 fF in about 0.3 ns
-XM2b_p OUT s1_b VDD VDD sg13_hv_pmos w=10u l=0.4u  $ as XM2a_p
-XM2b_n OUT s1_b VSS VSS sg13_hv_nmos w=3u l=0.45u  $ as XM2a_n
-XM2x_pa OUTB OUT VDD VDD sg13_hv_pmos w=8u l=0.4u  $ cross pair, sets the output skew
-XM2x_na OUTB OUT VSS VSS sg13_hv_nmos w=2u l=0.45u  $ cross pair, sets the output skew
-XM2x_pb OUT OUTB VDD VDD sg13_hv_pmos w=8u l=0.4u  $ as XM2x_pa
-XM2x_nb OUT OUTB VSS VSS sg13_hv_nmos w=2u l=0.45u  $ as XM2x_na
+* complementary split
+XMt_n gate_out VDD mid VSS sg13_hv_nmos w=1u l=0.45u  $ always on, delay matched to XM2
+XMt_p gate_out VSS mid VDD sg13_hv_pmos w=2u l=0.4u  $ always on, delay matched to XM2
+XM2_p gate_outb mid VDD VDD sg13_hv_pmos w=4.5u l=0.4u  $ set against the pass gate, skew under 35 ps
+XM2_n gate_outb mid VSS VSS sg13_hv_nmos w=1u l=0.45u  $ as XM2_p
+
+* output inverters
+XM3a_p OUT gate_out VDD VDD sg13_hv_pmos w=10u l=0.4u  $ 100 fF in about 0.3 ns
+XM3a_n OUT gate_out VSS VSS sg13_hv_nmos w=3u l=0.45u  $ 100 fF in about 0.3 ns
+XM3b_p OUTB gate_outb VDD VDD sg13_hv_pmos w=10u l=0.4u  $ as XM3a_p
+XM3b_n OUTB gate_outb VSS VSS sg13_hv_nmos w=3u l=0.45u  $ as XM3a_n
 
 .ends danpong_driver
