@@ -33,7 +33,6 @@ CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
 .tran 10n 25u uic
-.options method=gear
 .save v(inp) v(out) v(ready) v(vdd) v(xdut.ph1h) v(xdut.ph1hb) v(xdut.ph2h) v(xdut.ph2hb)
 + v(xdut.ph3h) v(xdut.ph3hb) v(xdut.ph4h) v(xdut.ph4hb)
 

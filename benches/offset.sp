@@ -61,8 +61,6 @@ CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
 .tran 10n 104u uic
-* trapezoidal steps, as in the thd bench, to hold the record under 5 CPU-minutes
-.options method=trap
 .save v(vin) v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h) v(held)
 
 .control

@@ -25,13 +25,13 @@ VSENSE out_pin out 0
 RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
-* the forcing source follows VDD scaled by its gain: 0 for OUT at 0 V, 1 for OUT at VDD
+* the forcing source follows VDD scaled by its gain, 0 for OUT at 0 V and 1 for OUT at VDD,
+* through 100 Ohm once it is switched in. Through 1 mOhm the run with OUT at VDD stopped in
+* the supply ramp; the pin's nA drop 100 nV across 100 Ohm.
 RFORCE out force 1e12
 EFORCE force 0 vdd 0 0
 
-* steps of at most 5 ns and 1 TOhm from every node to ground, as in the wakeup bench
-.tran 20n 6u 0 5n uic
-.options method=gear rshunt=1e12
+.tran 20n 6u uic
 
 .control
 * with the load only: the supply current over the last four clock periods;
@@ -51,7 +51,7 @@ set load_pin_ua = "$&load_pin_ua"
 rusage all
 
 * OUT forced to 0 V, then to VDD
-alter rforce = 1m
+alter rforce = 100
 run
 meas tran low_pin avg i(vsense) from=3.5u to=6u
 let low_pin_ua = low_pin*1e6

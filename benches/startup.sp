@@ -31,24 +31,21 @@ VPROBEN vdd drain_n 0
 XPROBEP drain_p xdut.xcore.vbp vdd vdd sg13_hv_pmos w=8u l=4u
 VPROBEP drain_p 0 0
 
-* steps of at most 2 ns: with longer ones both gear and trapezoidal integration stopped at
-* the power-on reset release or the VCORE detector, see Design failures, "Transient runs stop"
-.tran 2n 7u 0 2n
-.options method=gear
-.save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd) v(ready)
+.tran 10n 7u
+.save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd) v(ready) v(xdut.xcore.xbias.core_n) v(xdut.xcore.nocore)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 run
-wrdata startup_vdd_first.txt i(vproben) i(vprobep) v(ready) v(vdd) v(vcore)
+wrdata startup_vdd_first.txt i(vproben) i(vprobep) v(ready) v(vdd) v(vcore) v(xdut.xcore.xbias.core_n) v(xdut.xcore.nocore)
 rusage all
 alterparam vdd_start=2u
 alterparam core_start=0
 reset
 run
-wrdata startup_core_first.txt i(vproben) i(vprobep) v(ready) v(vdd) v(vcore)
+wrdata startup_core_first.txt i(vproben) i(vprobep) v(ready) v(vdd) v(vcore) v(xdut.xcore.xbias.core_n) v(xdut.xcore.nocore)
 rusage all
 alterparam vdd_start=0
 alterparam core_start=0
@@ -56,7 +53,7 @@ alterparam pd_high=1
 alterparam pd_fall=2.705u
 reset
 run
-wrdata startup_pd_release.txt i(vproben) i(vprobep) v(ready) v(vdd) v(vcore)
+wrdata startup_pd_release.txt i(vproben) i(vprobep) v(ready) v(vdd) v(vcore) v(xdut.xcore.xbias.core_n) v(xdut.xcore.nocore)
 rusage all
 .endc
 .end

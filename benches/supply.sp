@@ -25,7 +25,6 @@ CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
 .tran 20n 24u uic
-.options method=gear
 .save v(ready) v(out) i(vdd) i(vcore)
 
 .control

@@ -29,9 +29,6 @@ CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
 .tran 20n 112u uic
-* trapezoidal steps hold the record under 5 CPU-minutes; at tt the THD came out the
-* same as with gear to 0.01 dB, in 287 s instead of 346 s
-.options method=trap
 .save v(inp) v(out)
 
 .control

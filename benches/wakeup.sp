@@ -29,10 +29,7 @@ RLOAD out mid 10k
 CLOAD out mid 50p
 EMID mid 0 vdd 0 0.5
 
-* steps of at most 5 ns and 1 TOhm from every node to ground: without them the run stopped
-* in the supply ramp or at the power-on release, see Design failures, "Transient runs stop"
-.tran 10n 30u 0 5n uic
-.options method=gear rshunt=1e12
+.tran 10n 30u uic
 .save v(inp) v(out) v(ready) v(pd) i(vsense) v(vdd)
 
 .control

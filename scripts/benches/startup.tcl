@@ -17,6 +17,7 @@ set cases {
 # only follows the ramp (0.23 V at tt), which is no logic level and is left out.
 set worst 0.0
 set ready_peak 0.0
+set core_n_low Inf
 foreach {name start} $cases {
     set table [wave::read [file join [bench::dir] $name]]
     set times [wave::column $table time]
@@ -35,6 +36,28 @@ foreach {name start} $cases {
         if {$powered == 0} {
             error "startup: $name never has both supplies above 90%"
         }
+
+        # the VCORE detector: its lowest node, and the VDD when NOCORE last fell through half of VDD
+        foreach v [wave::column $table v(xdut.xcore.xbias.core_n)] {
+            set core_n_low [expr {min($core_n_low, $v)}]
+        }
+        set nocore [wave::column $table v(xdut.xcore.nocore)]
+        set above {}
+        foreach a $nocore b $vdd {
+            lappend above [expr {$a - 0.5 * $b}]
+        }
+        set falls [wave::crossings $times $above 0 fall]
+        if {$name eq "startup_vdd_first.txt"} {
+            set fall [lindex [bench::first $falls "NOCORE never fell with VDD first"] end]
+            bench::figure nocore_fall_vdd_v [wave::at $times $vdd $fall]
+            bench::figure nocore_fall_vcore_v [wave::at $times $vcore $fall]
+        } else {
+            set peak 0.0
+            foreach v $nocore {
+                set peak [expr {max($peak, $v)}]
+            }
+            bench::figure nocore_peak_core_first_v $peak
+        }
     }
     foreach probe {i(vproben) i(vprobep)} {
         set current [wave::column $table $probe]
@@ -49,6 +72,7 @@ foreach {name start} $cases {
         }
     }
 }
+bench::figure core_n_lowest_v $core_n_low
 bench::figure settle_us [expr {$worst * 1e6}]
 bench::figure ready_peak_fraction [expr {$ready_peak / [bench::vcore]}]
 bench::analysis_time
