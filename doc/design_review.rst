@@ -78,11 +78,12 @@ run that made it.
      - A transconductor whose pair is steered off has no zeroing loop gain, so repeated zeroing
        walks its capacitor.
      - moderate
-     - Complementary switches with half-size dummies. The capacitor's excursion while the pair is
-       off is bounded by the switch charge.
-     - ``offset`` dwells at 0.1 V from power-up to two cycles after READY (about 21 us), then
-       climbs to VDD - 0.1 V in 0.2 V steps, one cycle each, and every level's first cycle is
-       judged. Ten cycles of dwell would put the record over the run-time budget
+     - Each side of the gm steering keeps a floor of a quarter of its full tail, so the
+       transconductor whose tail is steered away still zeroes in every cycle, and its main pair,
+       fold and secondary pair scale with the same current (N2).
+     - ``offset`` dwells at 0.1 V from power-up, climbs through the crossover to VDD - 0.1 V and
+       comes back down to 0.1 V; the first phase after each step is the project row
+       ``offset_first_phase``
    * - D11
      - 74 dB of loop gain with 170 uA in the load left 339 uV of offset at the rails.
      - moderate
@@ -92,7 +93,7 @@ run that made it.
      - An output stage enabled by PD alone drives OUT while both halves are still off X.
      - serious
      - The sequencer's REL has its own driver channel; the output devices conduct only with REL
-       and the bias enable both high, and X is clamped to VMID until then.
+       and the bias enable both high, and X is tied to OUT until then, so Cc holds no charge.
      - ``wakeup.out_current_before_release_ua`` (project row ``wakeup_out_idle``, 1 uA)
    * - R2
      - With PD tied low the flops can power up in the running state, with the bias off and no
@@ -120,3 +121,102 @@ run that made it.
      - moderate
      - The powerdown bench forces OUT to 0 V and to VDD and reads the pin current.
      - ``powerdown.out_leakage_ua`` (project row ``powerdown_out_leakage``, 1 uA)
+
+Review of the first circuit
+---------------------------
+
+The first circuit that ran as a follower was reviewed against the specification, with its
+failing runs cut down and rerun one block at a time. The cases N1 to N10 below are what that
+review found, and each names the fix now in the circuit or bench and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - The VCORE detector's pull-up, two 0.3 x 200 um pMOS in series, dumped its channel charge
+       into its middle node while VDD ramped (-18 V at 0.23 us), so NOCORE released the driver
+       channels at VDD = 0.86 V and the transient benches stopped with "timestep too small".
+     - serious
+     - The pull-up copies the current of a stack of four 0.5 x 10 um diodes across VDD, so no node
+       hangs on a long channel and the detector needs nothing else of the bias.
+     - ``startup`` prints the lowest ``core_n`` in the ramps and the VDD at which NOCORE falls;
+       every transient bench runs at every corner and sample with no step cap or shunt
+   * - N2
+     - A transconductor whose tail the steering took away kept no zeroing loop, so its stored
+       correction was stale when the tail came back: 1.8 mV at tt and 2.9 mV at ff_hot next to
+       the crossover. The secondary pairs were 1/9.6 and 1/7.1 of their main pairs.
+     - serious
+     - A floor of a quarter of each side's tail in the steering, weak-inversion main and
+       secondary pairs, and secondary pairs at one fifth of the main gm. A floor in the control
+       diode alone was tried first: it zeroed the fold but not the pair, left a 13 to 15 mV error
+       in the phase after the input crossed VMID and -59.6 dB of THD at ff_hot.
+     - rows ``offset`` and ``offset_first_phase`` at every corner with mismatch; ``autozero``
+       prints the main to secondary gm ratio at every common mode; ``thd``
+   * - N3
+     - The whole core had no DC operating point from Newton's zero start, and the benches'
+       ideal 2 uA source lifted IREF to 13.2 V in a sweep of VDD.
+     - serious
+     - The driver channels' cross-coupled pairs could hold a state against their input at DC, and
+       a series enable in the level shifter left both sides weak while NOCORE moved. Each driver
+       stage is now a function of its input. The benches take IREF from a kit pMOS mirror on
+       their own supply.
+     - ``loop``, ``autozero``, ``output_loop`` and ``noise`` start from ngspice's own operating
+       point (Newton, then gmin and source stepping), and each point that finds none is counted
+       and fails the bench. Three of the loop bench's 62 points at tt still find none; that is
+       open and listed
+   * - N4
+     - The autozero bench had the capacitor on the wrong side of the break, compared a vector
+       named n, and used ideal full tails.
+     - serious
+     - Both transconductors of a zeroing half, broken at their secondary gates with the switch
+       and capacitor on the output side, tails from the steering cell, sides looped by number.
+     - ``autozero`` prints each transconductor's crossing, margin and expected crossing
+       (secondary gm over 2 pi 5 pF) at every common mode
+   * - N5
+     - The offset levels were 0.2 V apart, only climbed, and each half was judged after 1 us of
+       zeroing, so the worst level next to VMID was missed.
+     - serious
+     - Levels from the VMID held in the run, a climb and a descent, phases judged only after a
+       zeroing at the level. The 50 mV grid within 150 mV of VMID went to the half bench, which
+       has the time for it.
+     - rows ``offset``, ``offset_first_phase`` and, on the drawn half, ``half_offset``
+   * - N6
+     - The output_loop deck printed no analysis time, so its row read as not measured.
+     - moderate
+     - ``rusage all`` at the end, as in the other decks.
+     - row ``output_stage_loop``
+   * - N7
+     - The noise bench left the signal half's offset capacitors floating and used a ``meas``
+       that ngspice refuses on a noise plot.
+     - moderate
+     - The capacitors are held at VZ as in the loop bench, and the density is read by index,
+       checked against its frequency.
+     - stretch row ``noise`` at every corner
+   * - N8
+     - This table said X was clamped to VMID until release and that the switch charge bounded a
+       steered-off capacitor, neither true of the circuit.
+     - moderate
+     - R1 and D10 now describe the circuit.
+     - this table
+   * - N9
+     - fu varied by +-30 to 34 % over the common mode, peaking at VMID (54.2 and 52.5 degrees at
+       tt and ff_hot) and dipping to 2.2 to 2.6 MHz at the rails. The loop deck printed the last
+       point's figures when a point failed and read 418 degrees for 58.
+     - serious
+     - Main pairs in weak inversion so that the split of the tail keeps the summed gm, equal
+       nMOS and pMOS plateaus, and output devices wide enough to leave triode only near the
+       rails. The deck destroys every plot before a point, counts a point with no plot as failed,
+       and brings the phase into one turn.
+     - rows ``phase_margin`` and ``unity_gain``, both halves from 0.1 V to VDD - 0.1 V, each
+       point printed
+   * - N10
+     - ``make`` stopped at the first bench that gave no figure.
+     - moderate
+     - ``make`` runs every bench, prints the state of every row at the end and fails after that.
+     - ``make`` on a clean clone

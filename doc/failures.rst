@@ -51,7 +51,9 @@ startup uses gear with steps of at most 2 ns, and wakeup gear with steps of at m
 ``rshunt`` of 1 TOhm (the shunt alone still stopped in the ramp). A run that stops at another corner
 is not measured and fails its rows. A pMOS clamp on the benches' reference source, meant to keep
 it from lifting the pin above its own supply, made the thd, supply and startup ramps stop near
-0.25 us and was taken out again. It is open.
+0.25 us and was taken out again. The cause was the VCORE detector, see "Long-channel pull-up
+in the VCORE detector" below; with it replaced, the step caps, the shunt and the integration
+settings were dropped from every deck.
 
 Measurement faults in the follow bench
 --------------------------------------
@@ -78,7 +80,8 @@ gain and its offset capacitor drifts by about 15 mV over a 2.5 us phase (run ``f
 node ``xhalfa.capp`` from 20.4 us). The drift current flows into VZ, and the VZ buffer's output
 resistance turns it into a 0.5 mV dip of VZ that moves OUT by up to 0.85 mV. The function rows
 are still met at tt, but this alone exceeds the 0.5 mV offset limit. This is the case of design
-review finding D10 in another form. It is open.
+review finding D10 in another form. It was fixed by the steering floor, see "Stale correction
+after the steering hands the tail back" below.
 
 Input pin kick at each handover
 -------------------------------
@@ -106,3 +109,116 @@ start). What is left is a kick of about 20 fC at the start of the joint zeroing,
 a nanosecond, which moves OUT by 0.27 mV: the zeroing switches of both halves close together
 and their charge reaches X, and so OUT, through the off signal switches. The project row
 ``wakeup_out_idle`` takes the peak pin current and is missed by this kick. It is open.
+
+Long-channel pull-up in the VCORE detector
+------------------------------------------
+
+The detector's pull-up was two 0.3 x 200 um pMOS in series. While VDD ramped, the quasi-static
+model put the whole inversion charge of each channel on its terminals, and the node between the
+two had nothing else to hold it: it reached -18 V at 0.23 us, core_n went below ground and NOCORE
+released the driver channels at VDD = 0.86 V. This was the "timestep too small" of the supply,
+power-down, start-up and mismatch runs.
+
+Fix: the pull-up is a 1:1 copy of the current of a stack of four 0.5 x 10 um diodes across VDD
+(3 nA at ss_cold, 40 nA at tt, 115 nA at ff_hot), so every node of the detector is a diode node
+or is driven, and the detector needs nothing else of the bias. The detector trips at 0.62 to
+0.79 V of VCORE over the corners and at 3.0 and 3.6 V (scratch decks of the bias cell alone), and
+no detector node left -0.3 V to VDD + 0.3 V in ramps of 1 us and 10 us in either supply order.
+A 55 fF capacitor from core_n to VDD holds core_n up while the stack is still off in a fast ramp.
+
+A second fault showed up in the same ramps: the bias-running flag's node off_n floated while ENH
+was high and VBN not yet up, and the ENH edge kicked it 0.4 V above VCORE. A 0.3 x 4 um pMOS from
+VCORE, gated by VBN, now holds it until the bias runs.
+
+Driver channels that held a state at DC
+---------------------------------------
+
+With the drivers in place ngspice found no operating point for the whole core from its zero
+start, and with the six channels replaced by static levels it did. Each channel had two
+pseudodifferential stages with cross-coupled pairs about as strong as the stages that drove
+them, so a stage could hold either state against its input at DC, and a series enable in the
+level shifter left both sides weak while NOCORE moved. The stages after the level shifter are now
+one inverter and a matched always-on pass gate from the same node (skew under 35 ps in the
+channel's own scratch bench), NOCORE pulls the level shifter down in parallel, and the
+level shifter's pMOS pair is 1 um wide.
+
+This is not enough for every point of the loop bench: at tt three of 62 points (half A at 2.4,
+2.8 and 3.0 V) still find no operating point. Replacing any one of the seven channels by a
+behavioural stand-in makes the 2.4 V point converge, so no single channel is at fault; gmin and
+source stepping fail while all seven level shifters resolve together. Raising itl1 to 2000 or
+gminsteps to 100 did not help, nor did gear integration in the transient operating point. A
+transient operating point with a supply ramp (``optran 1 1 1 10n 20u 10u``) reported success at a
+wrong point (OUT 2.09 V for 2.4 V at the input). It is open and listed.
+
+Stale correction after the steering hands the tail back
+-------------------------------------------------------
+
+A transconductor whose tail the steering took away kept no zeroing loop, so its correction was
+stale when the tail came back: 1.8 mV at tt and 2.9 mV at ff_hot next to VMID. A floor of a
+quarter of the current into each control diode was tried first. It kept the fold, mirror and
+secondary tail biased, but a transconductor zeroed that way stores a correction for its fold
+alone, and when the tail comes back its main pair's offset (about 8 mV with mismatch) reaches
+the output: 13 to 15 mV in the phase after the input crossed VMID, and -59.6 dB of THD at
+ff_hot. The floor now sits in the steering instead, a quarter of each side's tail, so the main
+pair, control pair, fold and secondary pair all scale with one current and the stored correction
+holds at any split. The main and secondary pairs were moved into weak inversion so that gm
+follows that current.
+
+Operating point lost at ss_cold
+-------------------------------
+
+With the first steering the tails of the side steered off carried femtoamperes at -40 C, so their
+nodes were left to leakage and the operating point failed at 2.2 to 2.4 V; and at 0.1 V a
+collapsed transconductor had every current at zero. The steering floor fixes the first, and a
+0.3 x 40 um keep-alive (XMKA) in each control diode, well under 1% of its current, fixes the
+second.
+
+Output sink at l = 0.5 um
+-------------------------
+
+With the output sink at the minimum length, its drain-induced threshold shift in weak inversion
+more than doubled its idle current with OUT at the top rail. It is now 420 / 0.7 um.
+
+Offset capacitor holds of the loop bench
+----------------------------------------
+
+The loop bench held the signal half's offset capacitors at VZ through 1 TOhm. The open zeroing
+switches leak a few nS at ff_hot, which beat the hold, so below a few hundred Hz the secondary
+gates followed X: 42 to 58 dB of loop gain at 0.1 Hz and offsets of 10 to 20 mV in the operating
+point. This is what the review saw as a right-half-plane pole near 100 to 150 Hz. The holds are
+now 1 Ohm on the signal half, which at AC stands for the 5 pF that ties each gate to VZ.
+
+Forced output in the power-down bench
+-------------------------------------
+
+With OUT forced to VDD through 1 mOhm from a copy of the supply, the power-down run stopped in the
+supply ramp at 0.39 us, naming the bench's reference mirror. At 98% of VDD, or through 100 Ohm, it
+completed. The forcing source now has 100 Ohm, across which the pin's nanoamperes drop about
+100 nV.
+
+Offset levels judged across a step
+----------------------------------
+
+The first new offset deck stepped the input 200 ns after a handover and judged each half once per
+level, but the half that was zeroing at the step never carried a phase zeroed wholly at the new
+level before the next step, so each level had one half only. A zeroing that starts within 300 ns
+of a step now counts as a zeroing at the new level, since the loop's time constant is under
+0.7 us even at the floor current, and each level lasts three phases.
+
+Names that ngspice reads twice
+------------------------------
+
+In the autozero deck a loop variable named cm read back as 0, because the deck also has a node
+cm and its vector shadows the variable in the analysis plot; the variable is now named level.
+In the half bench a source named VREL for the level weight clashed with the release source
+VREL, since ngspice names are not case sensitive.
+
+Layout script slips
+-------------------
+
+Magic exits 0 after an error in a script, so a failed layout run left the old GDS in place; the
+script deletes the GDS first and ``make layout`` checks that a new one was written. Fractions
+written as 1/2 in the row tables were integer divisions in Tcl and placed nothing. The steering
+group's nMOS sat more than 20 um from a substrate tie (latch-up rule LU.b), and the 40 um
+keep-alive pMOS had its middle 20.8 um from its well ties (LU.a); both got ties. Magic's
+``plot pnm`` gives a blank picture without a display, so the PNG is painted from a flattened CIF.
