@@ -30,24 +30,22 @@ VSAMPLE sample 0 pwl(0 1 12u 1 12.001u 0)
 * a handover and lasts three phases. The half that comes in first was zeroed at the
 * previous level, and then each half carries one whole phase after zeroing at the new
 * one, the first of them from 200 ns into its zeroing.
+* Levels: 0.1 V, VMID - 100 mV, - 40 mV, + 40 mV, + 100 mV, VDD - 0.1 V, then down to VMID
+* and 0.1 V. The 50 mV grid near VMID is the half bench's, which has the time for it.
 .param first=21.55u span=7.5u edge=50n
 VABS abs 0 pwl(0 0.1
 + {first+0*span} 0.1 {first+0*span+edge} -0.10
-+ {first+1*span} -0.10 {first+1*span+edge} -0.05
-+ {first+2*span} -0.05 {first+2*span+edge} 0
-+ {first+3*span} 0 {first+3*span+edge} 0.05
-+ {first+4*span} 0.05 {first+4*span+edge} 0.10
-+ {first+5*span} 0.10 {first+5*span+edge} {vdd-0.1}
-+ {first+6*span} {vdd-0.1} {first+6*span+edge} {vdd/2}
-+ {first+7*span} {vdd/2} {first+7*span+edge} 0.04
-+ {first+8*span} 0.04 {first+8*span+edge} -0.04
-+ {first+9*span} -0.04 {first+9*span+edge} -0.12
-+ {first+10*span} -0.12 {first+10*span+edge} 0.1)
++ {first+1*span} -0.10 {first+1*span+edge} -0.04
++ {first+2*span} -0.04 {first+2*span+edge} 0.04
++ {first+3*span} 0.04 {first+3*span+edge} 0.10
++ {first+4*span} 0.10 {first+4*span+edge} {vdd-0.1}
++ {first+5*span} {vdd-0.1} {first+5*span+edge} 0
++ {first+6*span} 0 {first+6*span+edge} 0.1)
 VWEIGHT weight 0 pwl(0 0
 + {first+0*span} 0 {first+0*span+edge} 1
-+ {first+5*span} 1 {first+5*span+edge} 0
-+ {first+7*span} 0 {first+7*span+edge} 1
-+ {first+10*span} 1 {first+10*span+edge} 0)
++ {first+4*span} 1 {first+4*span+edge} 0
++ {first+5*span} 0 {first+5*span+edge} 1
++ {first+6*span} 1 {first+6*span+edge} 0)
 BIN vin 0 v = v(abs) + v(weight)*v(held)
 RIN vin inp 1k
 
@@ -60,7 +58,7 @@ RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
-.tran 10n 104u uic
+.tran 10n 74u uic
 .save v(vin) v(inp) v(out) v(ready) v(vdd) v(xdut.ph2h) v(held)
 
 .control

@@ -59,9 +59,9 @@ foreach level [lsort -integer [array names settled]] {
         lappend worst {*}$by_half($half)
     }
 }
-# the deck steps through 12 levels, two of them at 0.1 V, with 11 steps
-if {[array size settled] < 11 || [llength $first] < 11} {
-    error "offset: [array size settled] levels and [llength $first] steps judged, the deck makes 11 of each"
+# the deck steps through 8 levels, two of them at 0.1 V, with 7 steps
+if {[array size settled] < 7 || [llength $first] < 7} {
+    error "offset: [array size settled] levels and [llength $first] steps judged, the deck makes 7 of each"
 }
 
 bench::figure vmid_v [lindex [wave::column $table v(held)] end]
