@@ -3,7 +3,7 @@ danpong thd: follower with a 20 kHz input of VDD - 0.4 V peak-to-peak at mid-sup
 .include ../cells/danpong_core.spice
 .include ../build/sequencer/danpong_sequencer_cosim.spice
 
-* supplies ramp in 1 us with PD high, PD falls at 1.5 us
+* supplies ramp in 1 us with PD high, PD falls at 5 us, once CORE_RST has let go, as in the offset bench
 VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
 * reference current through a kit mirror on its own supply, which limits the pin as a real source does
@@ -12,13 +12,13 @@ ISET gref 0 pwl(0 0 1u 2u)
 XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
 XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
-* The sine starts at 12 us, after READY, from mid-supply through 1 kOhm.
-VIN vin 0 sin({vdd/2} {(vdd-0.4)/2} 20k 12u)
+* The sine starts at 14.5 us, after READY at 13.85 us, from mid-supply through 1 kOhm.
+VIN vin 0 sin({vdd/2} {(vdd-0.4)/2} 20k 14.5u)
 RIN vin inp 1k
 
 VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
 RCLK clk_src clk 100
-VPD pd_src 0 pwl(0 0 1u {vcore} 1.5u {vcore} 1.501u 0)
+VPD pd_src 0 pwl(0 0 1u {vcore} 5u {vcore} 5.001u 0)
 RPD pd_src pd 100
 
 XDUT inp out out iref ph1 ph2 ph3 ph4 rel en core_rst vdd vcore 0 danpong_core
@@ -28,7 +28,7 @@ RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
-.tran 20n 112u uic
+.tran 20n 114.5u uic
 .save v(inp) v(out)
 
 .control

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. measure analysis.tcl]
 source [file join [file dirname [info script]] common.tcl]
 
 set frequency 20e3
-set sine_start 12e-6
+set sine_start 14.5e-6
 
 set table [wave::read [file join [bench::dir] thd.txt]]
 set times [wave::column $table time]

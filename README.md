@@ -29,7 +29,10 @@ SystemVerilog synthesised onto sg13g2_stdcell.
 
 Each half (danpong_half) contains an nMOS-input and a pMOS-input folded-cascode
 transconductor (danpong_ota_n, danpong_ota_p), their switches and offset capacitors
-(danpong_switches) and the gm steering. The output stage (danpong_output) is a class-AB stage
+(danpong_switches) and the gm steering (danpong_steering). The half is drawn: `make layout`
+builds it in Magic from the kit's device generators (layout/danpong_half.tcl), and every bench of
+the whole circuit simulates its extracted netlist, as both halves of the top level are this one
+cell. The output stage (danpong_output) is a class-AB stage
 with Cc, a nulling resistor and the VZ buffer. One driver channel per phase shifts the 1.2 V
 phases to complementary VDD gates and rests off while VCORE is absent.
 
@@ -96,7 +99,10 @@ which the switches kick by up to 2.3 mV for about a nanosecond at each handover.
 The project needs `signoff`, the sign-off command installed on the build machine. `make test`
 runs the own tests and then `signoff run` on every configuration in signoff/, which simulates
 every bench at the typical, slow-cold and fast-hot corners, with fixed-seed mismatch where a row
-asks for it, and holds each figure to the locked limits. Only a run whose last line is
+asks for it, and holds each figure to the locked limits. There are two configurations:
+signoff/danpong.toml holds the whole circuit's rows, and signoff/danpong_half.toml holds the drawn
+half, with the kit's DRC, LVS against the schematic, a capacitance-only extraction, its own offset
+row and its planted layout fault. Only a run whose last line is
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in
 signoff/pending, which `make test` prints at the end.
 
@@ -104,12 +110,14 @@ signoff/pending, which `make test` prints at the end.
 
 | command | what it does |
 |---|---|
-| `make` | builds the sequencer netlists and runs every bench at typical |
+| `make` | builds the sequencer netlists and the drawn half, runs every bench at typical and prints every row's state |
+| `make layout` | the drawn half, build/layout/danpong_half.gds, and its picture doc/danpong_half.png |
 | `make test` | the own tests, `signoff run` on each configuration, then signoff/pending |
 | `make selftest` | the measurement code's tests only |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
 | `make wakeup-ic` | wake-up with the offset capacitors starting at 0 V and at VDD, recorded in "Wake-up from charged offset capacitors" |
 
-The build needs ngspice, Yosys, Icarus Verilog, tclsh and the IHP SG13G2 kit under
+The build needs ngspice, Yosys, Icarus Verilog, tclsh, Magic and the IHP SG13G2 kit under
 `$PDK_ROOT`; `make` stops with the name of whatever is missing. `.ci/run` installs the Debian
 packages it uses and calls `make test`.
 
@@ -118,9 +126,10 @@ packages it uses and calls `make test`.
 | path | contents |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
+| layout/ | the Magic script of the drawn half and the script of its picture |
 | rtl/ | the sequencer |
 | benches/ | one ngspice deck per bench |
 | scripts/ | sequencer synthesis and netlisting, bench post-processing, measurement code |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the measurement code and their input files |
-| doc/ | design review table, design failures, recorded runs |
+| doc/ | design review table, design failures, recorded runs, the picture of the drawn half |
