@@ -23,27 +23,24 @@ set benches {
     danpong_core     loop
 }
 
+# a configuration that includes one of the project's and adds the crossings as corners
+proc write_config {path include crossings} {
+    set handle [open $path w]
+    puts $handle "# written by scripts/crossings.tcl: $include with the crossings added"
+    puts $handle "include = \"$include\""
+    foreach {name process vdd temp passives vcore about} $crossings {
+        puts $handle "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp"
+        puts $handle "res = \"$passives\"\ncap = \"$passives\"\nhbt = \"$passives\"\nparams = {vcore = $vcore}"
+    }
+    close $handle
+}
+
+# the half bench lives in the drawn half's configuration
 file mkdir build/crossings
 set config build/crossings/crossings.toml
-set handle [open $config w]
-puts $handle "# written by scripts/crossings.tcl: the project's configuration with the crossings added"
-puts $handle "include = \"signoff/danpong.toml\""
-foreach {name process vdd temp passives vcore about} $crossings {
-    puts $handle "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp"
-    puts $handle "res = \"$passives\"\ncap = \"$passives\"\nhbt = \"$passives\"\nparams = {vcore = $vcore}"
-}
-close $handle
-
-# the half bench lives in the drawn half's configuration, which the crossings include too
 set half_config build/crossings/crossings_half.toml
-set handle [open $half_config w]
-puts $handle "# written by scripts/crossings.tcl: the drawn half's configuration with the crossings added"
-puts $handle "include = \"signoff/danpong_half.toml\""
-foreach {name process vdd temp passives vcore about} $crossings {
-    puts $handle "\n\[\[corner\]\]\nname = \"$name\"\nprocess = \"$process\"\nvdd = $vdd\ntemp = $temp"
-    puts $handle "res = \"$passives\"\ncap = \"$passives\"\nhbt = \"$passives\"\nparams = {vcore = $vcore}"
-}
-close $handle
+write_config $config signoff/danpong.toml $crossings
+write_config $half_config signoff/danpong_half.toml $crossings
 
 set results {}
 foreach {name process vdd temp passives vcore about} $crossings {
