@@ -7,7 +7,13 @@ VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
 * reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 pwl(0 0 1u {vdd})
-ISET gref 0 pwl(0 0 1u 2u)
+* The set current comes from a -10 V bench rail through a resistor, a source with 12 V of
+* compliance and 6 MOhm of output resistance: 2.0 uA at tt whatever VDD (the mirror's Vsg is
+* 1.2 V there), within 3% at the corners. The rail ramps with the supplies. An ideal or
+* behavioural source into the diode left gref with no conductance but the diode's, and runs
+* stopped with gref not a number (Design failures, Reference source into a bare diode).
+VNEG vneg 0 pwl(0 0 1u -10)
+RSET gref vneg {(vdd-1.2+10)/2u}
 XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
 XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
@@ -31,6 +37,10 @@ VMIDL mid 0 pwl(0 0 1u {vdd/2})
 RFORCE out force 1e12
 EFORCE force 0 vdd 0 0
 
+* Gear integration: with the trapezoidal rule, ramps at ss_cold stopped on the edges of the
+* VCORE detector near VDD = 0.8 V (timestep too small), where 1 ns steps pass with every node
+* inside its rails and Gear passes (Design failures, Reference source into a bare diode)
+.option method=gear
 .tran 20n 6u uic
 
 .control
