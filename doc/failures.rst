@@ -222,3 +222,71 @@ written as 1/2 in the row tables were integer divisions in Tcl and placed nothin
 group's nMOS sat more than 20 um from a substrate tie (latch-up rule LU.b), and the 40 um
 keep-alive pMOS had its middle 20.8 um from its well ties (LU.a); both got ties. Magic's
 ``plot pnm`` gives a blank picture without a display, so the PNG is painted from a flattened CIF.
+
+Reference source into a bare diode
+----------------------------------
+
+With the benches' IREF taken through a kit pMOS mirror, the whole-circuit run stopped with
+"timestep too small" at ss_cold in thd, powerdown and startup, in the supply run at tt and in one
+offset and one thd mismatch sample, naming gref (the mirror's diode node), clk or no node. With
+ngspice's ``ngdebug`` set, the supply run at tt printed "node gref is nan" at 15.41 us, on a
+falling clock edge: the Newton solution turned NaN, and gref is only the first free node of the
+deck, so any device may have returned it. At the last accepted point no node lies outside its
+rails. The instants are edges: the VCORE detector near VDD = 0.8 V in the ramps (0.26 us), a
+clock edge (15.41 us), the bias-running flag releasing CORE_RST after the VCORE-first ramp at
+ss_cold (3.28 us). Runs made, each once, on the decks that signoff wrote:
+
+- set current ideal: supply at tt stopped at 0.21 us with gref driven below ground while the
+  mirror's supply ramped, with Gear, and at 0.39 us with 100 MOhm across the source;
+- set current with a tanh compliance at ground: powerdown at ss_cold stopped at 0.26 us with
+  trapezoidal steps and completed with Gear; supply at tt stopped at 2.98 us (trapezoidal) and at
+  15.41 us (Gear); 10 MOhm across the source, or a 1 x 2 um mirror for the 4 x 8 um one, made it
+  complete; with 1 ns steps the powerdown ramp passed the detector's edge with gref at 76 mV
+  lowest;
+- a resistor from gref to ground: supply at tt completed;
+- the VCORE-first startup ramp at ss_cold stopped at 3.28 us whatever the mirror's size, and
+  completed with an ideal 2 uA into the IREF pin in place of the mirror.
+
+The failing instant moves with every change of the deck or of the steps, so these single runs
+show which decks complete, not a cause. The device that returns NaN is not found yet. What the
+decks now use: the set current comes from a -10 V bench rail through a resistor (2.0 uA at tt,
+within 3% over the mirror's Vsg at the corners), a real source with finite output resistance,
+and every transient deck integrates with Gear. Runs that still stop are rows of signoff/pending.
+
+Two more runs bear on it. With the KLU solver in place of Sparse, the supply run at tt and the
+startup runs at tt and ff_hot completed where Sparse stopped, and at ss_cold the startup run
+still stopped, at another of its three ramps; a solver that only moves the failure was not kept.
+The failing instants of the startup runs were the releases of CORE_RST: run and por_ok came from
+plain inverters whose inputs ramp for microseconds (off_n follows VBN while the bias starts, por
+charges over about 2 us), so CORE_RST slid through the flops' reset threshold. Both now go
+through Schmitt triggers in the bias cell, which a reset that must not chatter needs anyway.
+With them the supply run at tt and the startup runs at tt and ff_hot complete with Sparse
+(325 uA quiescent, bias settled in 3.22 and 2.90 us, runs supply and startup on 2026-12-23). At
+ss_cold all three startup ramps still stop, the VDD-first one at 6.076 us with either solver,
+exactly as the power-on delay's Schmitt trigger flips. The trigger alone, in a deck of its own
+at ss_cold with the same ramp, flips without trouble, so the NaN comes from what the edge drives.
+It is open and listed.
+
+Handover kick at the output
+---------------------------
+
+With the extracted half every handover moves OUT by 0.55 mV for about 20 ns at tt (run wakeup
+at tt, handovers from 16.37 us on, with Gear and with trapezoidal steps alike), so OUT never stays
+within the 0.5 mV band that the wake-up row asks for, and the settling time becomes the last
+handover of the record: 26.9 us at tt and 27.5 us at ss_cold, although OUT is within 0.4 us of
+its final value 0.4 us after release. At ff_hot the kick stays inside (11.3 us). Charge sharing
+is not the cause: in the loop bench's operating point at tt the zeroing half's outputs sit within
+3 mV of X (X 1.4572 V, VZ 1.4595 V), which with 22 fF of extracted wiring on each output is
+under 0.1 fC. The kick needs about 3 fC at X through the 5 pF Miller capacitor, the order of the
+unbalanced channel charge of the X-side signal switches, which have no dummies on the X side. It
+is open: a fix changes the drawn half, and is listed.
+
+Record benches over the run-time budget
+---------------------------------------
+
+A thd run at tt analyses for 438 s alone with trapezoidal steps and 555 s with Gear under a whole
+run's load, and an offset run for 365 to 400 s, against a budget of 5 CPU-minutes. A 100 ns
+largest step did not shorten the thd run, and a reltol of 1e-3 stopped it early. Most of the time
+goes into the handover and clock edges with the extracted half; the records cannot be shortened,
+as the thd record is the specification's and the offset record already holds only seven steps.
+Both stay listed.
