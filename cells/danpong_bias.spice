@@ -80,28 +80,16 @@ XMoff_p off_n ENH VCORE VCORE sg13_hv_pmos w=1u l=0.4u  $ hv gate for ENH, on wi
 XMoff_p2 off_n VBN VCORE VCORE sg13_hv_pmos w=0.3u l=4u  $ under 5 nA once VBN is up, against 1 uA in XMoff_n2
 XMoff_n1 off_n ENH off_s VSS sg13_hv_nmos w=1u l=0.45u  $ hv gate for ENH, small
 XMoff_n2 off_s VBN VSS VSS sg13_hv_nmos w=1u l=4u  $ half a unit sink, conducts once VBN is up
-* off_n follows VBN down while the bias starts, slowly at ss_cold. A plain inverter let run, and
-* with it CORE_RST, slide through the flops' reset threshold for microseconds; the Schmitt trigger
-* makes one clean edge.
-XMrun_p1 run_sp off_n VCORE VCORE sg13_lv_pmos w=1u l=0.13u  $ Schmitt trigger, logic size
-XMrun_p2 run off_n run_sp VCORE sg13_lv_pmos w=1u l=0.13u  $ as XMrun_p1
-XMrun_pf run_sp run VSS VCORE sg13_lv_pmos w=0.5u l=0.13u  $ feedback, weaker than the stack, sets the hysteresis
-XMrun_n1 run_sn off_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ Schmitt trigger, logic size
-XMrun_n2 run off_n run_sn VSS sg13_lv_nmos w=0.5u l=0.13u  $ as XMrun_n1
-XMrun_nf run_sn run VCORE VSS sg13_lv_nmos w=0.3u l=0.13u  $ feedback, weaker than the stack, sets the hysteresis
+XMrun_p run off_n VCORE VCORE sg13_lv_pmos w=1u l=0.13u  $ logic size
+XMrun_n run off_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ logic size
 
 * VCORE power-on delay
 * The delay starts when NOCORE falls, because NOCORE holds the capacitor empty.
 XMpor_p por VSS VCORE VCORE sg13_lv_pmos w=0.15u l=20u  $ about 0.2 uA, so 1 pF reaches VCORE/2 after 1.5 us or more
 XCpor por VSS cap_cmim w=25u l=25u  $ 1 pF
 XMpor_clr por NOCORE VSS VSS sg13_hv_nmos w=0.3u l=0.45u  $ minimum, empties the delay while VCORE is absent
-* por ramps for about 2 us; its Schmitt trigger gives por_ok one clean edge, as for run
-XMpor_p1 por_sp por VCORE VCORE sg13_lv_pmos w=0.3u l=1u  $ Schmitt trigger, long: limits crowbar during the slow ramp
-XMpor_p3 por_b por por_sp VCORE sg13_lv_pmos w=0.3u l=1u  $ as XMpor_p1
-XMpor_pf por_sp por_b VSS VCORE sg13_lv_pmos w=0.15u l=1u  $ feedback, weaker than the stack, sets the hysteresis
-XMpor_n1 por_sn por VSS VSS sg13_lv_nmos w=0.15u l=2u  $ Schmitt trigger, long: limits crowbar during the slow ramp
-XMpor_n3 por_b por por_sn VSS sg13_lv_nmos w=0.15u l=2u  $ as XMpor_n1
-XMpor_nf por_sn por_b VCORE VSS sg13_lv_nmos w=0.15u l=4u  $ feedback, weaker than the stack, sets the hysteresis
+XMpor_p1 por_b por VCORE VCORE sg13_lv_pmos w=0.3u l=1u  $ long, limits crowbar during the slow ramp
+XMpor_n1 por_b por VSS VSS sg13_lv_nmos w=0.15u l=2u  $ long, limits crowbar during the slow ramp
 XMpor_p2 por_ok por_b VCORE VCORE sg13_lv_pmos w=1u l=0.13u  $ logic size
 XMpor_n2 por_ok por_b VSS VSS sg13_lv_nmos w=0.5u l=0.13u  $ logic size
 

@@ -146,7 +146,8 @@ review found, and each names the fix now in the circuit or bench and what covers
      - The pull-up copies the current of a stack of four 0.5 x 10 um diodes across VDD, so no node
        hangs on a long channel and the detector needs nothing else of the bias.
      - ``startup`` prints the lowest ``core_n`` in the ramps and the VDD at which NOCORE falls;
-       every transient bench runs at every corner and sample with no step cap or shunt
+       no transient deck keeps a step cap or shunt. The startup runs at ss_cold still stop with a
+       NaN solution at CORE_RST's release, which is open and listed
    * - N2
      - A transconductor whose tail the steering took away kept no zeroing loop, so its stored
        correction was stale when the tail came back: 1.8 mV at tt and 2.9 mV at ff_hot next to
@@ -165,11 +166,11 @@ review found, and each names the fix now in the circuit or bench and what covers
      - The driver channels' cross-coupled pairs could hold a state against their input at DC, and
        a series enable in the level shifter left both sides weak while NOCORE moved. Each driver
        stage is now a function of its input. The benches take IREF from a kit pMOS mirror on
-       their own supply.
+       their own supply, set by a resistor from a -10 V bench rail.
      - ``loop``, ``autozero``, ``output_loop`` and ``noise`` start from ngspice's own operating
        point (Newton, then gmin and source stepping), and each point that finds none is counted
-       and fails the bench. Three of the loop bench's 62 points at tt still find none; that is
-       open and listed
+       and fails the bench. In the whole runs of 2026-12-23 no point at tt or ff_hot failed to find
+       one, and half A at 2.0 V at ss_cold did; that is open and listed
    * - N4
      - The autozero bench had the capacitor on the wrong side of the break, compared a vector
        named n, and used ideal full tails.

@@ -256,16 +256,18 @@ and every transient deck integrates with Gear. Runs that still stop are rows of 
 Two more runs bear on it. With the KLU solver in place of Sparse, the supply run at tt and the
 startup runs at tt and ff_hot completed where Sparse stopped, and at ss_cold the startup run
 still stopped, at another of its three ramps; a solver that only moves the failure was not kept.
-The failing instants of the startup runs were the releases of CORE_RST: run and por_ok came from
+The failing instants of the startup runs are the releases of CORE_RST: run and por_ok come from
 plain inverters whose inputs ramp for microseconds (off_n follows VBN while the bias starts, por
-charges over about 2 us), so CORE_RST slid through the flops' reset threshold. Both now go
-through Schmitt triggers in the bias cell, which a reset that must not chatter needs anyway.
-With them the supply run at tt and the startup runs at tt and ff_hot complete with Sparse
-(325 uA quiescent, bias settled in 3.22 and 2.90 us, runs supply and startup on 2026-12-23). At
-ss_cold all three startup ramps still stop, the VDD-first one at 6.076 us with either solver,
-exactly as the power-on delay's Schmitt trigger flips. The trigger alone, in a deck of its own
-at ss_cold with the same ramp, flips without trouble, so the NaN comes from what the edge drives.
-It is open and listed.
+charges over about 2 us), so CORE_RST slides through the flops' reset threshold. Schmitt triggers
+on both were tried in the bias cell: the supply run at tt and the startup runs at tt and ff_hot
+then completed with Sparse (325 uA quiescent, bias settled in 3.22 and 2.90 us), but at ss_cold
+all three startup ramps stopped, the VDD-first one at 6.076 us with either solver exactly as the
+power-on delay's trigger flipped, and the trigger alone in a deck of its own flipped without
+trouble. In the whole run with the triggers the power-on delay's higher threshold released
+CORE_RST about 0.6 us later at ss_cold, which the follow and offset records, timed for the
+release, did not allow for, and a thd mismatch sample and the powerdown run at tt stopped in the
+supply ramp. The triggers were taken out again for this round; a clean release of CORE_RST is
+open, with the stopping startup and supply runs, and listed.
 
 Handover kick at the output
 ---------------------------
