@@ -53,46 +53,58 @@ cells/danpong.spice.
 
 ## Results
 
-Figures on the schematic from the whole `signoff run` of 2026-12-23 on this circuit (CI's own
-run, every bench at every corner), unless a row says otherwise. Mismatch figures are the worst of
-the row's fixed-seed samples that completed. signoff/pending lists every row that is not met,
-with its reason.
+Figures from the whole `signoff run` of 2026-12-23 on this circuit (`make test` on a clean clone,
+every bench at every corner, run "whole run of 2026-12-23" in the notes), with the drawn half
+extracted (capacitance only) in every bench of the whole circuit and the bias, drivers and output
+stage as schematics. Mismatch figures are the worst of the row's fixed-seed samples. The design
+failure notes (doc/failures.rst) give the cause of each miss, and signoff/pending lists every row
+that is not met, with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | state | netlist | bench |
 |---|---|---|---|---|---|---|---|
-| function_typical, function | at most 5 mV | 3.10 mV | 1.75 mV | 2.70 mV | met | schematic | follow |
-| function_typical_handovers, function_handovers | at least 4 | 4 | 4 | 4 | met | schematic | follow |
-| thd | at most -60 dB | -70.9 dB | -66.7 dB | -73.2 dB | met | schematic | thd |
-| thd_mismatch | at most -60 dB | -69.2 dB, 1 of 5 runs | | | pending | schematic | thd |
-| offset | at most 0.5 mV | 1.83 mV | 0.65 mV | 2.92 mV | pending | schematic | offset |
-| phase_margin | at least 55 deg | not measured | | | pending | schematic | loop |
-| unity_gain | at least 3 MHz | not measured | | | pending | schematic | loop |
-| quiescent_current | at most 700 uA | run stopped (304 uA in an earlier run) | | | pending | schematic | supply |
-| powerdown_current | at most 2 uA | run stopped | run stopped | 0.77 uA | pending | schematic | powerdown |
-| wakeup | at most 20 us | 15.4 us | 9.59 us | 9.10 us | met | schematic | wakeup |
-| autozero_stability | at least 55 deg | not measured | | | pending | schematic | autozero |
-| output_stage_loop | at most 0.9 | not measured | | | pending | schematic | output_loop |
-| bias_startup | at most 5 us | 3.07 us | run stopped | 2.75 us | pending | schematic | startup |
+| function_typical, function | at most 5 mV | 3.30 mV | 2.38 mV | 4.58 mV | met | extracted half | follow |
+| function_typical_handovers, function_handovers | at least 4 | 4 | 4 | 4 | met | extracted half | follow |
+| thd | at most -60 dB | -72.7 dB | -71.0 dB | -77.4 dB | met | extracted half | thd |
+| thd_mismatch | at most -60 dB | -72.1 dB worst of 5 | | | met | extracted half | thd |
+| offset (8 mismatch samples a corner) | at most 0.5 mV | 0.129 mV | 0.098 mV | 0.153 mV | met | extracted half | offset |
+| phase_margin | at least 55 deg | 63.1 deg | run stopped | 59.6 deg | pending | extracted half | loop |
+| unity_gain | at least 3 MHz | 4.07 MHz | run stopped | 3.64 MHz | pending | extracted half | loop |
+| quiescent_current | at most 700 uA | run stopped | | | pending | extracted half | supply |
+| powerdown_current | at most 2 uA | 0.29 uA | 0.24 uA | 0.95 uA | met | extracted half | powerdown |
+| wakeup | at most 20 us | 26.9 us | 27.5 us | 11.3 us | pending | extracted half | wakeup |
+| autozero_stability | at least 55 deg | 90.8 deg | 91.8 deg | 91.3 deg | met | schematic transconductors | autozero |
+| output_stage_loop | at most 0.9 | 0.53 | 0.53 | 0.54 | met | schematic | output_loop |
+| bias_startup | at most 5 us | run stopped | run stopped | 2.90 us | pending | extracted half | startup |
+| half_offset (drawn half, 8 mismatch samples at tt) | at most 0.5 mV | 0.110 mV | | | met | extracted | half |
 | model_agreement | within 3 dB | model not built | | | pending | | model |
 | sequencer_bench, sequencer_reset | no failures, no unknown outputs | not built | | | pending | | sequencer |
 | flow_routing, flow_slack_slow, flow_slack_fast | no violations, no negative slack | not built | | | pending | | flow |
 | thd_1k (stretch) | -72 dB | model not built | | | stretch | | model |
-| noise (stretch) | 80 nV/rtHz | not measured | | | stretch | schematic | noise |
+| noise (stretch) | 80 nV/rtHz | 50.6 nV/rtHz | 41.4 nV/rtHz | 55.8 nV/rtHz | stretch, met | extracted half | noise |
 
 The project's own rows, from the design review:
 
 | row | limit | tt | ss_cold | ff_hot | state | bench |
 |---|---|---|---|---|---|---|
-| nonoverlap_min | at least 1 ns | 3.76 ns | 4.62 ns | 3.14 ns | met | follow |
-| nonoverlap_max | at most 10 ns | 3.89 ns | 4.92 ns | 3.22 ns | met | follow |
-| powerdown_out_leakage | at most 1 uA | run stopped | run stopped | under 5 nA | pending | powerdown |
-| wakeup_out_idle | at most 1 uA | 40 uA for 1 ns | 52 uA | 31 uA | pending | wakeup |
-| startup_ready_held | at most 0.1 of VCORE | below 1e-5 | run stopped | below 1e-5 | pending | startup |
+| nonoverlap_min | at least 1 ns | 4.18 ns | 4.74 ns | 3.63 ns | met | follow |
+| nonoverlap_max | at most 10 ns | 4.34 ns | 5.08 ns | 3.75 ns | met | follow |
+| powerdown_out_leakage | at most 1 uA | 0.9 nA | 0.6 nA | 14 nA | met | powerdown |
+| wakeup_out_idle | at most 1 uA | 24.3 uA for 1 ns | 24.3 uA | 26.6 uA | pending | wakeup |
+| startup_ready_held | at most 0.1 of VCORE | run stopped | run stopped | 4.7e-6 | pending | startup |
+| offset_first_phase (8 mismatch samples at tt) | at most 0.5 mV | 1.84 mV | | | pending | offset |
 
-"Run stopped" is a transient run that ended with "timestep too small", which the design failure
-notes describe; such a row is not measured and stays pending. "Not measured" rows need a DC
-operating point that ngspice does not find yet. The follow figure compares OUT with the INP pin,
-which the switches kick by up to 2.3 mV for about a nanosecond at each handover.
+"Run stopped" is a transient run that ended with "timestep too small", its Newton solution not a
+number (Design failures, Reference source into a bare diode): the supply run at tt on a clock
+edge, the startup runs at tt and ss_cold as CORE_RST is released, and the loop run at ss_cold,
+where half A at 2.0 V finds no operating point and the run reaches its 15-minute time-out.
+Such a row is not measured and stays pending. The wake-up row is missed because every handover
+kicks OUT by 0.55 mV for about 20 ns, beyond the row's 0.5 mV band; OUT is otherwise settled
+0.4 us after release. The follow figure compares OUT with the INP pin, which the switches kick
+by up to 2.3 mV for about a nanosecond at each handover. The thd and offset runs take longer than
+the 5 CPU-minute budget of a bench run (555 s and about 380 s at tt), which stays listed.
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's
+ranges, outside CI; doc/crossings.rst holds what it printed.
 
 ## Sign-off
 
