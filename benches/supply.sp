@@ -6,11 +6,11 @@ VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
 * reference current through a kit mirror on its own supply, which limits the pin as a real source does
 VIREF viref 0 pwl(0 0 1u {vdd})
-* The set current comes from a -10 V bench rail through a resistor, a source with 12 V of
-* compliance and 6 MOhm of output resistance: 2.0 uA at tt whatever VDD (the mirror's Vsg is
-* 1.2 V there), within 3% at the corners. The rail ramps with the supplies. An ideal or
-* behavioural source into the diode left gref with no conductance but the diode's, and runs
-* stopped with gref not a number (Design failures, Reference source into a bare diode).
+* The set current comes from a -10 V bench rail through a resistor, a source with finite
+* output resistance (6 MOhm): 2.0 uA at tt whatever VDD, as the mirror's Vsg is 1.2 V there,
+* and by estimate within 3% where Vsg moves by 0.35 V at the corners. The rail ramps with
+* the supplies. An ideal source in its place stopped the supply run in its ramp at 0.21 us;
+* runs still stop elsewhere (Design failures, Reference source into a bare diode).
 VNEG vneg 0 pwl(0 0 1u -10)
 RSET gref vneg {(vdd-1.2+10)/2u}
 XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u

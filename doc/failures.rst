@@ -236,21 +236,23 @@ rails. The instants are edges: the VCORE detector near VDD = 0.8 V in the ramps 
 clock edge (15.41 us), the bias-running flag releasing CORE_RST after the VCORE-first ramp at
 ss_cold (3.28 us). Runs made, each once, on the decks that signoff wrote:
 
-- set current ideal: supply at tt stopped at 0.21 us with gref driven below ground while the
-  mirror's supply ramped, with Gear, and at 0.39 us with 100 MOhm across the source;
+- set current ideal: supply at tt stopped in the ramp at 0.21 us with Gear, and at 0.39 us with
+  100 MOhm across the source. The powerdown run at tt with the -10 V resistor source that the
+  decks now use stopped at the same 0.21 us in the whole run with Schmitt triggers, with gref at
+  +0.30 V 8 ns before, so the stop is not gref running below ground;
 - set current with a tanh compliance at ground: powerdown at ss_cold stopped at 0.26 us with
   trapezoidal steps and completed with Gear; supply at tt stopped at 2.98 us (trapezoidal) and at
   15.41 us (Gear); 10 MOhm across the source, or a 1 x 2 um mirror for the 4 x 8 um one, made it
   complete; with 1 ns steps the powerdown ramp passed the detector's edge with gref at 76 mV
   lowest;
 - a resistor from gref to ground: supply at tt completed;
-- the VCORE-first startup ramp at ss_cold stopped at 3.28 us whatever the mirror's size, and
-  completed with an ideal 2 uA into the IREF pin in place of the mirror.
+- the VCORE-first startup ramp at ss_cold stopped at 3.28 us, and at 3.21 us with a 1 x 2 um
+  mirror, and it completed with an ideal 2 uA into the IREF pin in place of the mirror.
 
 The failing instant moves with every change of the deck or of the steps, so these single runs
 show which decks complete, not a cause. The device that returns NaN is not found yet. What the
 decks now use: the set current comes from a -10 V bench rail through a resistor (2.0 uA at tt,
-within 3% over the mirror's Vsg at the corners), a real source with finite output resistance,
+by estimate within 3% over the mirror's Vsg at the corners), a real source with finite output resistance,
 and every transient deck integrates with Gear. Runs that still stop are rows of signoff/pending.
 
 Two more runs bear on it. With the KLU solver in place of Sparse, the supply run at tt and the
