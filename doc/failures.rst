@@ -271,6 +271,32 @@ release, did not allow for, and a thd mismatch sample and the powerdown run at t
 supply ramp. The triggers were taken out again for this round; a clean release of CORE_RST is
 open, with the stopping startup and supply runs, and listed.
 
+We then went looking for the block that returns the NaN, on scratch copies of the decks that
+signoff wrote, each run once on 2026-12-24:
+
+- Bisection. A supply deck of 2026-12-23 with an ideal set current stops at 207.694 ns after
+  16 s. It completed with the sequencer replaced by fixed levels, with both halves taken out,
+  and with the output stage taken out, and the sequencer alone with the same ramps completed
+  too. With the Miller zero's kit poly resistor replaced by an ideal one it stopped at the same
+  instant. No single block returns the NaN on its own.
+- Newton iteration limit. With ``itl4`` at 3, 5 and 30 the same deck stopped at the same
+  207.694 ns, so the attempt at that point goes bad within its first three iterations, and
+  every retry down to a step of 2.5e-20 s fails as well.
+- Capacitance on every node (ngspice's ``cshunt``). 0.1 fF moved the stop of that deck to
+  2.72 us. 1 fF let the supply run at tt complete (325 uA from scripts/benches/supply.tcl on
+  its record) and the first two startup ramps at ss_cold complete, but the third ramp stopped at
+  3.38 us. 1 fF on the nets between the sequencer's cells alone, or on the internal nets of the
+  bias cell, drivers and output stage alone, also let the bisection deck complete. Capacitance
+  moves the stop and does not remove it, so no deck keeps it.
+
+A retry that fails at every step size fits what we read in the ngspice source (dctran.c and
+osdiload.c of the imr/ngspice mirror, not necessarily the release installed here): a step
+rejected for non-convergence is retried from the last Newton iterate of the failed attempt, and
+the kit's OSDI models evaluate at that iterate because they have no predictor of their own. One
+iterate that the model answers with NaN would then stop the run, whatever the step. This was
+read in the source and not traced in the installed binary, so the rows stay listed as runs that
+stop, with the 325 uA of the 1 fF run given only as an estimate.
+
 Handover kick at the output
 ---------------------------
 
