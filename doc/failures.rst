@@ -297,6 +297,36 @@ iterate that the model answers with NaN would then stop the run, whatever the st
 read in the source and not traced in the installed binary, so the rows stay listed as runs that
 stop, with the 325 uA of the 1 fF run given only as an estimate.
 
+First phase after a step off a rail
+-----------------------------------
+
+The project row ``offset_first_phase`` judges the half that carries the first phase after an
+input step, with the correction it stored at the level before. In the whole run of 2026-12-23
+it reads up to 1.84 mV at tt and ff_hot and 2.32 mV at ss_cold (mismatch sample 7 each), against
+0.5 mV, while every settled phase stays under 0.16 mV. The post log of tt sample 7 shows where
+it comes from: 1840 uV after the step from 0.1 V to 1.36 V, 758 uV after the step from
+VDD - 0.1 V to 1.46 V, -480 uV after the step from 1.46 V down to 0.1 V, and under 105 uV after
+the small steps near VMID.
+
+Our reading of the circuit: at 0.1 V the nMOS pair's tail would have to sit below ground, so
+the pair carries almost no current whatever the steering gives it, and its control pair, which
+sets the fold and the secondary tail, collapses with it. The zeroing at that level then corrects
+what is left of the fold and mirror, not the main pair, and when the common mode comes back the
+main pair's own offset reaches the output, weighted by its share of the half's gm. The same
+holds for the pMOS pair at VDD - 0.1 V. A large step inside the range adds the change of a
+pair's offset with common mode, which the step down to 0.1 V shows.
+
+Two designs were run. A floor of a quarter of the current in each control diode stored a
+correction for the fold alone and read 13 to 15 mV after a crossing (see "Stale correction
+after the steering hands the tail back"). The floor in the steering, which the circuit keeps,
+scales the whole transconductor with one current, so the correction holds at any split. It
+brought the small steps near VMID under 0.25 mV in every sample and corner, but it cannot give
+a collapsed pair headroom. A third design was worked out and not built: zero each pair with
+both gates at the input level clamped into that pair's own range. It needs switches on the
+pairs' INP gates, whose charge would reach the pin at every handover, and a change of the drawn
+half. The row stays listed with its best figure. From the second phase after any step, 2.5 us
+later, the offset is back under 0.16 mV.
+
 Handover kick at the output
 ---------------------------
 
