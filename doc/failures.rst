@@ -27,8 +27,8 @@ which is what showed it.
 
 Fix: the co-simulated decks set the control variable ``xtrtol`` back to 7. With trapezoidal
 integration a 14.5 us follow record then ran in 31 s instead of 55 s, and its OUT - INP agreed
-with the trtol 1 run within 0.4 mV at the edges and a few microvolts between them. The decks
-use gear integration except thd and offset, see the next entry.
+with the trtol 1 run within 0.4 mV at the edges and a few microvolts between them. Every
+transient deck now integrates with Gear, see "Reference source into a bare diode".
 
 Transient runs stop with "timestep too small"
 ----------------------------------------------
@@ -344,9 +344,49 @@ is open: a fix changes the drawn half, and is listed.
 Record benches over the run-time budget
 ---------------------------------------
 
-A thd run at tt analyses for 438 s alone with trapezoidal steps and 555 s with Gear under a whole
-run's load, and an offset run for 365 to 400 s, against a budget of 5 CPU-minutes. A 100 ns
-largest step did not shorten the thd run, and a reltol of 1e-3 stopped it early. Most of the time
-goes into the handover and clock edges with the extracted half; the records cannot be shortened,
-as the thd record is the specification's and the offset record already holds only seven steps.
-Both stay listed.
+A thd run at tt analysed for 446 s alone and 555 s under a whole run's load, and an offset run
+for 302 s alone and 365 to 400 s in the whole run, against a budget of 5 CPU-minutes (runs
+``thd`` and ``offset`` at tt). A 100 ns largest step did not shorten the thd run, and a reltol of
+1e-3 stopped it early.
+
+We counted the time points per microsecond in a scratch copy of the thd deck. A microsecond
+without a handover took 87 accepted points and about 1 s. One with a handover took about 435
+accepted and 145 rejected points and 8.8 s, and the 40 handovers made 70% of the run. Nearly all
+of a handover's points fall into the 5 ns between the opening and the closing switch edges,
+while the owner bit runs through the delay chain with steps of about 20 ps. The chain alone (11
+dlygate4sd3 cells in a deck of their own) needs 231 accepted and 84 rejected points for each
+edge. Its nodes hold a few femtocoulombs, under ngspice's charge floor ``chgtol`` of 10 fC, so
+their truncation error is held to reltol times that floor. Between handovers the 20 ns largest
+step sets 50 of the 87 points and the clock pulse's corners most of the rest, although the clock
+drives nothing but the input bridge of the co-simulated flops. The thd run with the schematic
+half (``--schematic``) took the same number of points in 291 s, so the extracted half, with its
+fingers as separate devices and its dummies (4668 equations against 2918), costs a third of the
+time in device evaluation alone.
+
+Two changes shorten the runs at tt and keep their figures, and neither completes at ss_cold
+yet. The first raises ``chgtol`` to 0.3 pC, which moves the chain's delay in its own deck by
+under 10 ps. The second makes the clock a digital oscillator straight into the flops, through a
+wrapper that takes CLK as a digital node. With both, and with steps of at most 10 ns in the thd
+deck, the ``signoff sim`` runs at tt gave:
+
+==============  ==============  =====================================  ==============
+Run             Analysis time   Figures                                Time points
+==============  ==============  =====================================  ==============
+thd before      446 s           -72.748 dB                             24361 + 6192
+thd after       250 s           -72.726 dB                             14225 + 979
+offset before   302 s           offset 33.6 uV, first phase 743.1 uV   18916 + 3873
+offset after    157 s           offset 32.2 uV, first phase 743.3 uV   9210 + 597
+==============  ==============  =====================================  ==============
+
+The time points are accepted plus rejected, and each run shared the machine with other
+simulations. The same thd run at ss_cold stopped at 6.77 us in the bias start, where the run
+before the change completed (-71.03 dB in 470 s). Scratch runs of the thd deck stopped in the
+same way at every other step: with the higher floor and 20 ns steps in the bias start at tt
+(6.47 us, with either clock), with the floor raised only from 13 us on at a handover (96.35 us
+at tt, 43.85 us at ss_cold with 10 ns steps), and with the digital clock alone at a handover at
+ss_cold (18.85 us). Each stop printed "node gref is nan" for every retry from 12 ns down to
+2.5e-20 s, with either solver and with the dummy devices taken out of a scratch copy, so once
+the Newton solution had turned NaN no smaller step recovered it. The pulse clock's corners cut
+the step and restart the integration order just before each handover, which the runs that
+complete may depend on. This is the open fault of "Reference source into a bare diode", and
+both changes wait for it. Both rows stay listed.
