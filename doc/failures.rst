@@ -290,12 +290,35 @@ signoff wrote, each run once on 2026-12-24:
   moves the stop and does not remove it, so no deck keeps it.
 
 A retry that fails at every step size fits what we read in the ngspice source (dctran.c and
-osdiload.c of the imr/ngspice mirror, not necessarily the release installed here): a step
-rejected for non-convergence is retried from the last Newton iterate of the failed attempt, and
-the kit's OSDI models evaluate at that iterate because they have no predictor of their own. One
-iterate that the model answers with NaN would then stop the run, whatever the step. This was
-read in the source and not traced in the installed binary, so the rows stay listed as runs that
-stop, with the 325 uA of the 1 fF run given only as an estimate.
+osdiload.c of the imr/ngspice mirror): a step rejected for non-convergence is retried from the
+last Newton iterate of the failed attempt, and the OSDI models evaluate at that iterate, as they
+have no predictor of their own. A scratch deck shows it on the ngspice 45 installed here. A
+1 pF node with a diode to ground takes a 100 mA current edge and settles at 0.77 V. A Verilog-A
+conductance of 1 nS on the same node, compiled with openvaf, answers NaN only above 5 V, so it
+never touches the true solution:
+
+.. code-block:: spice
+
+   B1 0 n I = 100m*(1+tanh((time-10n)/50p))/2
+   C1 n 0 1p
+   D1 n 0 dm
+   NX n 0 nr
+
+Without NX the run completes. With it the run stops with "timestep too small" at 9.824 ns and a
+step of 1e-21 s, where the node can move by well under a nanovolt, and ngdebug prints "node n is
+nan" for every retry it reports: the first attempt overshot past 5 V, and each retry starts from
+its NaN. Our stopping decks show the same signature. Which device or solve makes their first NaN
+is not found, but once it is there no step size recovers, so the stops are the simulator's and
+not the circuit's. The rows that they block are listed with reasons that start with "tool:".
+
+As the smallest check that stands in, we ran the decks that signoff wrote in the whole run of
+2026-12-23 with ``.option klu`` added, on 2026-12-24, through the benches' own post scripts.
+The supply deck at tt completed at 325 uA of quiescent current. The startup deck completed at tt
+(bias settled in 3.22 us, READY at most 1.4e-6 of VCORE) and at ff_hot (2.90 us, 4.7e-6); at
+ss_cold both supply orders completed (3.57 us, READY at most 1.9e-6 of VCORE) and the power-down
+release ramp stopped at 3.39 us, also with 1 fF on every node (5.39 us into the first ramp) and
+with Sparse and steps of at most 2 ns (6.35 us into the second). These figures are estimates
+from another solver and are not signed off.
 
 First phase after a step off a rail
 -----------------------------------
