@@ -316,9 +316,9 @@ As the smallest check that stands in, we ran the decks that signoff wrote in the
 The supply deck at tt completed at 325 uA of quiescent current. The startup deck completed at tt
 (bias settled in 3.22 us, READY at most 1.4e-6 of VCORE) and at ff_hot (2.90 us, 4.7e-6); at
 ss_cold both supply orders completed (3.57 us, READY at most 1.9e-6 of VCORE) and the power-down
-release ramp stopped at 3.39 us, also with 1 fF on every node (5.39 us into the first ramp) and
-with Sparse and steps of at most 2 ns (6.35 us into the second). These figures are estimates
-from another solver and are not signed off.
+release ramp stopped at 3.39 us. At ss_cold, KLU with 1 fF on every node stopped in the first
+ramp at 5.39 us, and Sparse with steps of at most 2 ns in the second at 6.35 us. These figures
+are estimates from another solver and are not signed off.
 
 First phase after a step off a rail
 -----------------------------------
