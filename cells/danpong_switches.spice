@@ -5,6 +5,8 @@
 * minus inputs: INP while zeroing, INN while carrying the signal
 XSZN INM ZERO INP VSS sg13_hv_nmos w=2u l=0.45u     $ a few kOhm against the pairs' gate load
 XSZP INM ZEROB INP VDD sg13_hv_pmos w=4u l=0.4u
+XDMN INM ZEROB INM VSS sg13_hv_nmos w=1u l=0.45u   $ half of XSZN: takes its charge back before the half drives X
+XDMP INM ZERO INM VDD sg13_hv_pmos w=2u l=0.4u
 XSSN INM SIG INN VSS sg13_hv_nmos w=2u l=0.45u
 XSSP INM SIGB INN VDD sg13_hv_pmos w=4u l=0.4u
 
@@ -13,6 +15,8 @@ XONZN CAPN ZERO OUTN VSS sg13_hv_nmos w=1u l=0.45u  $ small: its charge lands on
 XONZP CAPN ZEROB OUTN VDD sg13_hv_pmos w=2u l=0.4u
 XONSN X SIG OUTN VSS sg13_hv_nmos w=1u l=0.45u
 XONSP X SIGB OUTN VDD sg13_hv_pmos w=2u l=0.4u
+XDXNN X SIGB X VSS sg13_hv_nmos w=0.5u l=0.45u  $ half of XONSN: the outgoing half leaves no charge on X
+XDXNP X SIG X VDD sg13_hv_pmos w=1u l=0.4u
 XDNN CAPN ZEROB CAPN VSS sg13_hv_nmos w=0.5u l=0.45u  $ half-size dummies take back the channel charge
 XDNP CAPN ZERO CAPN VDD sg13_hv_pmos w=1u l=0.4u
 
@@ -21,6 +25,8 @@ XOPZN CAPP ZERO OUTP VSS sg13_hv_nmos w=1u l=0.45u
 XOPZP CAPP ZEROB OUTP VDD sg13_hv_pmos w=2u l=0.4u
 XOPSN X SIG OUTP VSS sg13_hv_nmos w=1u l=0.45u
 XOPSP X SIGB OUTP VDD sg13_hv_pmos w=2u l=0.4u
+XDXPN X SIGB X VSS sg13_hv_nmos w=0.5u l=0.45u
+XDXPP X SIG X VDD sg13_hv_pmos w=1u l=0.4u
 XDPN CAPP ZEROB CAPP VSS sg13_hv_nmos w=0.5u l=0.45u
 XDPP CAPP ZERO CAPP VDD sg13_hv_pmos w=1u l=0.4u
 

@@ -108,7 +108,13 @@ kept the current low but kicked OUT by 6.6 mV, 330 uA for a nanosecond, when PD 
 start). What is left is a kick of about 20 fC at the start of the joint zeroing, 40 uA for about
 a nanosecond, which moves OUT by 0.27 mV: the zeroing switches of both halves close together
 and their charge reaches X, and so OUT, through the off signal switches. The project row
-``wakeup_out_idle`` takes the peak pin current and is missed by this kick. It is open.
+``wakeup_out_idle`` takes the peak pin current and is missed by this kick.
+
+The dummies of the handover fix (Handover kick at the output) halved the kick at the start of the
+joint zeroing to 12 to 14 uA, about 11 fC at tt (runs ``wakeup`` at each corner). The row now reads
+a spike as PD falls, -23 uA at tt and ss_cold and -17 uA at ff_hot, which carries under 1 fC. The
+same spike was -24 uA at tt before the fix, in a copy of the wakeup deck on the old half, so it was
+hidden behind the joint-zeroing kick. The row stays open.
 
 Long-channel pull-up in the VCORE detector
 ------------------------------------------
@@ -353,16 +359,41 @@ later, the offset is back under 0.16 mV.
 Handover kick at the output
 ---------------------------
 
-With the extracted half every handover moves OUT by 0.55 mV for about 20 ns at tt (run wakeup
-at tt, handovers from 16.37 us on, with Gear and with trapezoidal steps alike), so OUT never stays
-within the 0.5 mV band that the wake-up row asks for, and the settling time becomes the last
-handover of the record: 26.9 us at tt and 27.5 us at ss_cold, although OUT is within 0.4 us of
-its final value 0.4 us after release. At ff_hot the kick stays inside (11.3 us). Charge sharing
-is not the cause: in the loop bench's operating point at tt the zeroing half's outputs sit within
-3 mV of X (X 1.4572 V, VZ 1.4595 V), which with 22 fF of extracted wiring on each output is
-under 0.1 fC. The kick needs about 3 fC at X through the 5 pF Miller capacitor, the order of the
-unbalanced channel charge of the X-side signal switches, which have no dummies on the X side. It
-is open: a fix changes the drawn half, and is listed.
+With the extracted half every handover moved OUT by 0.55 mV for about 20 ns at tt (run ``wakeup`` at
+tt, handovers from 16.35 us on), so OUT never stayed within the 0.5 mV band of the wake-up row and
+the settling time was the last handover of the record, 26.9 us at tt and 27.5 us at ss_cold. The
+zeroing outputs sit within 3 mV of X, so charge sharing is not the cause. A copy of the wakeup deck
+at tt that saves the currents of the X-side signal switches, and copies with single groups of
+switches made ideal, showed three causes.
+
+The largest was the zeroing input switch of the incoming half (XSZN, XSZP). It opens at the start of
+the 4.3 ns non-overlap and leaves its channel charge on INM, which stepped by -4.2 mV and stayed 3.3
+mV low until the half closed onto X. The transconductor amplified this error into its open output
+and its internal nodes, and they took about 20 ns to recover once the half drove X. With ideal
+zeroing input switches OUT was within 0.1 mV of its level 20 ns after the handover.
+
+The second was the channel charge of the outgoing signal switches. On opening they put -1.98 fC on
+X, -1.55 fC from each nMOS and +0.56 fC from each pMOS, because X at 1.46 V leaves the pMOS little
+overdrive. X held this charge alone until the incoming half closed 4.3 ns later, which made the
+first 0.19 mV of the kick. SIG and SIGB cross 20 ps apart, so skew plays no part. Dummies on X alone
+do not help, as the incoming half's dummies give back on closing what the outgoing half's take on
+opening. With them the kick stayed at 0.47 to 0.60 mV.
+
+The third was in the layout. The outermost gate track of the nMOS switch row ran beside the gate
+track of the pMOS transconductor's mirror (XOTAP/OA), with 0.61 fF from SIG, and the mirror current
+error of the incoming half went straight to X. With every switch ideal and this coupling left, the
+kick was still 0.17 mV.
+
+Fix: half-size dummies take the charge of XSZN and XSZP back off INM (XDMN, XDMP) and that of the
+signal switches off X (XDXNN, XDXNP, XDXPN, XDXPP). In the first drawing SIGB became the outermost
+track, with 0.76 fF into XOTAP/OA, and the kick came back as -0.30 mV (run ``wakeup`` at tt). The
+switch rows now stand 3 um further off the sources row, which leaves under 0.01 fF. The X dummies
+next to the input switches raised the coupling from SIG to INP from 35 to 109 aF and the follow
+error from 3.30 to 3.75 mV (run ``follow`` at tt), so they sit on the far side of the signal
+switches. Each handover now moves OUT by 0.09 mV at tt, 0.10 mV at ss_cold and 0.11 mV at ff_hot,
+and the wake-up takes 9.68 us, 10.16 us and 11.26 us (runs ``wakeup`` at each corner). At ff_hot
+that time is set by the first handover after release, where OUT is still 1.1 mV from its final
+value. The follow error (3.29 mV) and THD (-72.7 dB) at tt did not move.
 
 Record benches over the run-time budget
 ---------------------------------------

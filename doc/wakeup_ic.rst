@@ -6,7 +6,7 @@ held before. ``make wakeup-ic`` checks this at typical (tt, 3.3 V, 27 C). It run
 twice, with the top plate of every offset capacitor of both halves set by ``.ic`` to 0 V and then
 to VDD at the start of the supply ramp, and applies the bench's own post script.
 
-Results of the run of 2026-12-23, with the circuit as committed here:
+Results of the run of 2026-12-24, with the circuit as committed here:
 
 .. list-table::
    :header-rows: 1
@@ -17,17 +17,18 @@ Results of the run of 2026-12-23, with the circuit as committed here:
      - largest OUT pin current before release
      - analysis time
    * - 0 V
-     - 15.42 us
+     - 9.59 us
      - 9.35 us
-     - 39.9 uA
-     - 123 s
+     - 37.8 uA
+     - 74 s
    * - VDD
-     - 15.41 us
+     - 9.59 us
      - 9.35 us
-     - 42.4 uA
-     - 132 s
+     - 37.8 uA
+     - 92 s
 
-Both wake-ups meet the 20 us limit and match the bench's own run from a plain ramp (15.4 us),
-because the power-down shorts empty the capacitors long before PD falls. The pin current is the
+Both wake-ups meet the 20 us limit and come within 0.1 us of the bench's own run from a plain
+ramp on the extracted half (9.68 us), because the power-down shorts empty the capacitors long
+before PD falls. The pin current is the
 nanosecond kick at the start of the joint zeroing that the project row ``wakeup_out_idle`` misses
 in every run (Design failures, "Cc kicked the idle output at wake-up").

@@ -41,18 +41,24 @@ set devices {
 
     XSW/XSZN     nmos  2    0.45 1  INM       ZERO      INP       VSS
     XSW/XSZP     pmos  4    0.4  1  INM       ZEROB     INP       VDD
+    XSW/XDMN     nmos  1    0.45 1  INM       ZEROB     INM       VSS
+    XSW/XDMP     pmos  2    0.4  1  INM       ZERO      INM       VDD
     XSW/XSSN     nmos  2    0.45 1  INM       SIG       INN       VSS
     XSW/XSSP     pmos  4    0.4  1  INM       SIGB      INN       VDD
     XSW/XONZN    nmos  1    0.45 1  CAPN      ZERO      OUTN      VSS
     XSW/XONZP    pmos  2    0.4  1  CAPN      ZEROB     OUTN      VDD
     XSW/XONSN    nmos  1    0.45 1  X         SIG       OUTN      VSS
     XSW/XONSP    pmos  2    0.4  1  X         SIGB      OUTN      VDD
+    XSW/XDXNN    nmos  0.5  0.45 1  X         SIGB      X         VSS
+    XSW/XDXNP    pmos  1    0.4  1  X         SIG       X         VDD
     XSW/XDNN     nmos  0.5  0.45 1  CAPN      ZEROB     CAPN      VSS
     XSW/XDNP     pmos  1    0.4  1  CAPN      ZERO      CAPN      VDD
     XSW/XOPZN    nmos  1    0.45 1  CAPP      ZERO      OUTP      VSS
     XSW/XOPZP    pmos  2    0.4  1  CAPP      ZEROB     OUTP      VDD
     XSW/XOPSN    nmos  1    0.45 1  X         SIG       OUTP      VSS
     XSW/XOPSP    pmos  2    0.4  1  X         SIGB      OUTP      VDD
+    XSW/XDXPN    nmos  0.5  0.45 1  X         SIGB      X         VSS
+    XSW/XDXPP    pmos  1    0.4  1  X         SIG       X         VDD
     XSW/XDPN     nmos  0.5  0.45 1  CAPP      ZEROB     CAPP      VSS
     XSW/XDPP     pmos  1    0.4  1  CAPP      ZERO      CAPP      VDD
     XSW/XPNN     nmos  1    0.45 1  CAPN      ENHB      VZ        VSS
@@ -104,6 +110,11 @@ set row_gap 1.0
 set well_gap 3.0
 set well_margin 0.7
 
+# extra room under a row, um
+# The switch rows stand off the sources row, whose outermost gate track is the pMOS
+# transconductor's mirror gate (XOTAP/OA). A switch drive next to it kicked OUT at every handover.
+set extra_gap [dict create switches_n 3.0]
+
 # rows, bottom to top: name, type, gates up or down, well net, left, centre or an
 # earlier row to align with, units
 # A unit is {device fraction ?flip?}, {dummy device fraction} for one shorted finger
@@ -111,7 +122,8 @@ set well_margin 0.7
 # well further along the row.
 #
 # The fold and source rows drive OUTN and OUTP, so they sit right under the switches,
-# with the fold row turned down to face the source row.
+# with the fold row turned down to face the source row. The X dummies sit outside the
+# signal switches, because a drive gate next to the INP column kicked the pin.
 set rows {
     mirror pmos up VDD left {
         {tap} {dummy XST/XFLP 1} {XST/XFLP 1} {XST/XMS0 1} {XST/XFLN 1} {dummy XST/XFLP 1} {tap}
@@ -154,12 +166,14 @@ set rows {
         {dummy XOTAP/XMP1 1/2} {XOTAP/XMP1 1/2} {XOTAP/XMP2 1/2} {XOTAP/XMP2 1/2} {XOTAP/XMP1 1/2} {dummy XOTAP/XMP1 1/2} {tap}
     }
     switches_n nmos down VSS centre {
-        {tap} {XSW/XPNN 1} {XSW/XDNN 1} {XSW/XONZN 1 flip} {XSW/XONSN 1} {XSW/XSZN 1}
-        {XSW/XSSN 1 flip} {XSW/XOPSN 1 flip} {XSW/XOPZN 1} {XSW/XDPN 1 flip} {XSW/XPPN 1 flip} {tap}
+        {tap} {XSW/XPNN 1} {XSW/XDNN 1} {XSW/XONZN 1 flip} {XSW/XDXNN 1} {XSW/XONSN 1}
+        {XSW/XSZN 1} {XSW/XDMN 1} {XSW/XSSN 1 flip}
+        {XSW/XOPSN 1 flip} {XSW/XDXPN 1} {XSW/XOPZN 1} {XSW/XDPN 1 flip} {XSW/XPPN 1 flip} {tap}
     }
     switches_p pmos up VDD switches_n {
-        {tap} {XSW/XPNP 1} {XSW/XDNP 1} {XSW/XONZP 1 flip} {XSW/XONSP 1} {XSW/XSZP 1}
-        {XSW/XSSP 1 flip} {XSW/XOPSP 1 flip} {XSW/XOPZP 1} {XSW/XDPP 1 flip} {XSW/XPPP 1 flip} {tap}
+        {tap} {XSW/XPNP 1} {XSW/XDNP 1} {XSW/XONZP 1 flip} {XSW/XDXNP 1} {XSW/XONSP 1}
+        {XSW/XSZP 1} {XSW/XDMP 1} {XSW/XSSP 1 flip}
+        {XSW/XOPSP 1 flip} {XSW/XDXPP 1} {XSW/XOPZP 1} {XSW/XDPP 1 flip} {XSW/XPPP 1 flip} {tap}
     }
 }
 
@@ -385,7 +399,11 @@ proc row {name type orient well align units y_floor} {
     # the low edge is the diffusion edge (up) or the gate contacts (down)
     set low_room [expr {$low_tracks ? $first_track + ($low_tracks - 1) * $track_pitch + 0.15 : 0.5}]
     set high_room [expr {$high_tracks ? $first_track + ($high_tracks - 1) * $track_pitch + 0.15 : 0.5}]
-    set low_edge [expr {$y_floor + $row_gap + $low_room}]
+    set gap $row_gap
+    if {[dict exists $::extra_gap $name]} {
+        set gap [expr {$gap + [dict get $::extra_gap $name]}]
+    }
+    set low_edge [expr {$y_floor + $gap + $low_room}]
     set shared [dict exists $channel_edge $low]
     if {$shared} {
         # stand clear of the last track of the channel an earlier row opened

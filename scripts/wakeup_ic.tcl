@@ -58,7 +58,7 @@ set header "$title (offset capacitors from .ic)
 .options reltol=1e-4
 .include $stdcells
 "
-foreach cell {danpong_ota_n danpong_ota_p danpong_switches danpong_driver danpong_output danpong_bias} {
+foreach cell {danpong_ota_n danpong_ota_p danpong_switches danpong_steering danpong_driver danpong_output danpong_bias} {
     append header ".include $root/cells/$cell.spice\n"
 }
 

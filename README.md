@@ -71,7 +71,7 @@ that is not met, with its reason.
 | unity_gain | at least 3 MHz | 4.07 MHz | run stopped | 3.64 MHz | pending | extracted half | loop |
 | quiescent_current | at most 700 uA | run stopped | | | pending | extracted half | supply |
 | powerdown_current | at most 2 uA | 0.29 uA | 0.24 uA | 0.95 uA | met | extracted half | powerdown |
-| wakeup | at most 20 us | 26.9 us | 27.5 us | 11.3 us | pending | extracted half | wakeup |
+| wakeup | at most 20 us | 9.68 us | 10.16 us | 11.26 us | met | extracted half | wakeup |
 | autozero_stability | at least 55 deg | 90.8 deg | 91.8 deg | 91.3 deg | met | schematic transconductors | autozero |
 | output_stage_loop | at most 0.9 | 0.53 | 0.53 | 0.54 | met | schematic | output_loop |
 | bias_startup | at most 5 us | run stopped | run stopped | 2.90 us | pending | extracted half | startup |
@@ -89,7 +89,7 @@ The project's own rows, from the design review:
 | nonoverlap_min | at least 1 ns | 4.18 ns | 4.74 ns | 3.63 ns | met | follow |
 | nonoverlap_max | at most 10 ns | 4.34 ns | 5.08 ns | 3.75 ns | met | follow |
 | powerdown_out_leakage | at most 1 uA | 0.9 nA | 0.6 nA | 14 nA | met | powerdown |
-| wakeup_out_idle | at most 1 uA | 24.3 uA for 1 ns | 24.3 uA | 26.6 uA | pending | wakeup |
+| wakeup_out_idle | at most 1 uA | 23.5 uA as PD falls | 23.2 uA | 16.5 uA | pending | wakeup |
 | startup_ready_held | at most 0.1 of VCORE | run stopped | run stopped | 4.7e-6 | pending | startup |
 | offset_first_phase (8 mismatch samples) | at most 0.5 mV | 1.84 mV | 2.32 mV | 1.84 mV | pending | offset |
 
@@ -97,11 +97,11 @@ The project's own rows, from the design review:
 number (Design failures, Reference source into a bare diode): the supply run at tt on a clock
 edge, the startup runs at tt and ss_cold as CORE_RST is released, and the loop run at ss_cold,
 where half A at 2.0 V finds no operating point and the run reaches its 15-minute time-out.
-Such a row is not measured and stays pending. The wake-up row is missed because every handover
-kicks OUT by 0.55 mV for about 20 ns, beyond the row's 0.5 mV band; OUT is otherwise settled
-0.4 us after release. The follow figure compares OUT with the INP pin, which the switches kick
-by up to 2.3 mV for about a nanosecond at each handover. The thd and offset runs take longer than
-the 5 CPU-minute budget of a bench run (555 s and about 380 s at tt), which stays listed.
+Such a row is not measured and stays pending. The wakeup and wakeup_out_idle figures come from
+the wakeup runs after the handover fix (Design failures, Handover kick at the output). The follow
+figure compares OUT with the INP pin, which the switches kick by up to 2.3 mV for about a
+nanosecond at each handover. The thd and offset runs take longer than the 5 CPU-minute budget of
+a bench run (555 s and about 380 s at tt), which stays listed.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges, outside CI; doc/crossings.rst holds what it printed.
