@@ -94,14 +94,18 @@ The project's own rows, from the design review:
 | offset_first_phase (8 mismatch samples) | at most 0.5 mV | 1.84 mV | 2.32 mV | 1.84 mV | pending | offset |
 
 "Run stopped" is a transient run that ended with "timestep too small", its Newton solution not a
-number (Design failures, Reference source into a bare diode): the supply run at tt on a clock
-edge, the startup runs at tt and ss_cold as CORE_RST is released, and the loop run at ss_cold,
-where half A at 2.0 V finds no operating point and the run reaches its 15-minute time-out.
-Such a row is not measured and stays pending. The wakeup and wakeup_out_idle figures come from
-the wakeup runs after the handover fix (Design failures, Handover kick at the output). The follow
-figure compares OUT with the INP pin, which the switches kick by up to 2.3 mV for about a
-nanosecond at each handover. The thd and offset runs take longer than the 5 CPU-minute budget of
-a bench run (555 s and about 380 s at tt), which stays listed.
+number: the supply run at tt on a clock edge and the startup runs at tt and ss_cold as CORE_RST is
+released. ngspice retries a step that failed to converge from the failed Newton iterate, which
+the kit's OSDI models evaluate, so one iterate that is not a number stops the run at every step
+size; a scratch deck shows it (Design failures, Reference source into a bare diode). These rows
+are listed with reasons that start with "tool:", and the same decks with the KLU solver stand in
+as estimates: 325 uA quiescent at tt, and the bias settled in 3.22 us at tt and 3.57 us at
+ss_cold. At ss_cold the loop run reaches its 15-minute time-out, as half A at 2.0 V finds no
+operating point. The wakeup and wakeup_out_idle figures come from the wakeup runs after the
+handover fix (Design failures, Handover kick at the output). The follow figure compares OUT with
+the INP pin, which the switches kick by up to 2.3 mV for about a nanosecond at each handover. The
+thd and offset runs take longer than the 5 CPU-minute budget of a bench run (555 s and about
+380 s at tt), which stays listed.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges, outside CI; doc/crossings.rst holds what it printed.
