@@ -31,12 +31,14 @@ CLOAD out mid 50p
 VMIDL mid 0 {vdd/2}
 
 * The offset capacitors of the half in the signal path float for DC. In a run they hold
-* what zeroing left, which with matched devices is VZ, so 1 Ohm holds them there; at AC
+* what zeroing left, which with matched devices is VZ, so 100 Ohm holds them there; at AC
 * it only stands for the 5 pF that ties each secondary gate to VZ. A hold of 1 TOhm lost
 * to the open zeroing switches' leakage of a few nS at ff_hot and moved the gates.
+* With 1 Ohm the gmin stepping stalled near 1 nS at ss_cold and lost three points (Design
+* failures, Loop points lost at ss_cold). 100 Ohm gives the same figures within 0.001 deg.
 * The zeroing half's capacitors sit in their own closed loops and are left free.
-RHOLDAN xdut.xhalfa.capn xdut.vz 1
-RHOLDAP xdut.xhalfa.capp xdut.vz 1
+RHOLDAN xdut.xhalfa.capn xdut.vz 100
+RHOLDAP xdut.xhalfa.capp xdut.vz 100
 RHOLDBN xdut.xhalfb.capn xdut.vz 1T
 RHOLDBP xdut.xhalfb.capp xdut.vz 1T
 
@@ -60,8 +62,8 @@ foreach half 1 2
     alter vph4 dc = 0
     alter rholdan = 1T
     alter rholdap = 1T
-    alter rholdbn = 1
-    alter rholdbp = 1
+    alter rholdbn = 100
+    alter rholdbp = 100
   end
   let cm = 0.1
   while cm < vdd_param - 0.05

@@ -192,7 +192,44 @@ The loop bench held the signal half's offset capacitors at VZ through 1 TOhm. Th
 switches leak a few nS at ff_hot, which beat the hold, so below a few hundred Hz the secondary
 gates followed X: 42 to 58 dB of loop gain at 0.1 Hz and offsets of 10 to 20 mV in the operating
 point. This is what the review saw as a right-half-plane pole near 100 to 150 Hz. The holds are
-now 1 Ohm on the signal half, which at AC stands for the 5 pF that ties each gate to VZ.
+now 100 Ohm on the signal half, which at AC stands for the 5 pF that ties each gate to VZ (1 Ohm
+at first, see the next entry).
+
+Loop points lost at ss_cold
+---------------------------
+
+The loop run at ss_cold (``signoff sim signoff/danpong.toml loop --corner ss_cold --samples 0``)
+found no operating point for half A at 2.0 and 2.2 V and for half B at 2.0 V, and reached its
+time-out after 50 of the 58 points. The operating point is there. A transient from the supply
+ramp with the same static sources settles by 30 us at OUT 2.000056 V, X 1.649071 V and VZ
+1.649109 V, and plain Newton started from nodesets at that state converges to the same values in
+14 iterations. Nodesets that put the zeroing half's offset capacitors at either rail lead back to
+the same point, so we found no element that holds a second state at DC.
+
+What fails is ngspice's dynamic gmin stepping. For half A at 2.0 V it stalls at a diagonal gmin of
+0.97 nS, where the step shrinks to 1e-5 and the next Newton iterate is not a number. True gmin
+stepping then fails from its first step (1 mS, which the dynamic stepping had passed), and so do
+source stepping and the transient operating point. Between 2 nS and zero gmin only the VCORE
+detector's reference stack moves by more than 10 mV, because its 3 nA at ss_cold is of the order
+of the shunt currents. It is not the cause: the detector alone steps through gmin cleanly, and
+with NOCORE tied to VSS the point still fails. The stall moves with any change of the deck. With
+ideal drivers, or with 100 Ohm holds on the offset capacitors, the 2.0 V point converges, and with
+an ideal resistor for RZ it stalls at 1.6 nS instead. The device that returns NaN is not found.
+
+The bench now holds the signal half's capacitors through 100 Ohm. Every ss_cold point then solves
+(58 points, 69.6 deg and 4.68 MHz, and ss_cold_bcs 58.5 deg and 5.58 MHz), and at every point
+that the 1 Ohm run solved the margin moves by under 0.001 deg and fu by under 0.1 kHz. Every
+point still needs dynamic gmin stepping, as plain Newton fails from the zero start, so the stall
+can come back at another point or corner.
+
+It does at ss_cold_3v6, where half A found no operating point at 0.1 to 0.4 V before the run was
+stopped, and fails at 0.1 V with 1 Ohm holds too. There the stepping stalls at 0.14 uS, and at
+0.15 uS the VCORE detector reads VCORE as absent. The shunts swamp the nanoamperes of its stack
+and pull det_g down to 1.46 V, so XMdet_pull copies a collapsed diode and lifts core_n to 2.31 V
+(13 mV in a transient settled at the same point), and core_b has fallen to 3.07 V on its way to
+setting NOCORE. A reference that collapses into a strong pull-up is the weak spot, and a
+detector that falls back to VCORE present when its stack collapses would remove it. That change,
+checked for its trip point and power-down current at every corner, is open and listed.
 
 Forced output in the power-down bench
 -------------------------------------

@@ -67,8 +67,8 @@ that is not met, with its reason.
 | thd | at most -60 dB | -72.7 dB | -71.0 dB | -77.4 dB | met | extracted half | thd |
 | thd_mismatch | at most -60 dB | -72.1 dB worst of 5 | | | met | extracted half | thd |
 | offset (8 mismatch samples a corner) | at most 0.5 mV | 0.129 mV | 0.098 mV | 0.153 mV | met | extracted half | offset |
-| phase_margin | at least 55 deg | 63.1 deg | run stopped | 59.6 deg | pending | extracted half | loop |
-| unity_gain | at least 3 MHz | 4.07 MHz | run stopped | 3.64 MHz | pending | extracted half | loop |
+| phase_margin | at least 55 deg | 63.1 deg | 69.6 deg | 59.6 deg | met | extracted half | loop |
+| unity_gain | at least 3 MHz | 4.07 MHz | 4.68 MHz | 3.64 MHz | met | extracted half | loop |
 | quiescent_current | at most 700 uA | run stopped | | | pending | extracted half | supply |
 | powerdown_current | at most 2 uA | 0.29 uA | 0.24 uA | 0.95 uA | met | extracted half | powerdown |
 | wakeup | at most 20 us | 9.68 us | 10.16 us | 11.26 us | met | extracted half | wakeup |
@@ -100,8 +100,8 @@ the kit's OSDI models evaluate, so one iterate that is not a number stops the ru
 size; a scratch deck shows it (Design failures, Reference source into a bare diode). These rows
 are listed with reasons that start with "tool:", and the same decks with the KLU solver stand in
 as estimates: 325 uA quiescent at tt, and the bias settled in 3.22 us at tt and 3.57 us at
-ss_cold. At ss_cold the loop run reaches its 15-minute time-out, as half A at 2.0 V finds no
-operating point. The wakeup and wakeup_out_idle figures come from the wakeup runs after the
+ss_cold. The loop bench holds the signal half's offset capacitors through 100 Ohm, with which
+every point solves at every corner (Design failures, Loop points lost at ss_cold). The wakeup and wakeup_out_idle figures come from the wakeup runs after the
 handover fix (Design failures, Handover kick at the output). The follow figure compares OUT with
 the INP pin, which the switches kick by up to 2.3 mV for about a nanosecond at each handover. The
 thd and offset runs take longer than the 5 CPU-minute budget of a bench run (555 s and about
