@@ -146,8 +146,10 @@ review found, and each names the fix now in the circuit or bench and what covers
      - The pull-up copies the current of a stack of four 0.5 x 10 um diodes across VDD, so no node
        hangs on a long channel and the detector needs nothing else of the bias.
      - ``startup`` prints the lowest ``core_n`` in the ramps and the VDD at which NOCORE falls;
-       no transient deck keeps a step cap or shunt. The startup runs at ss_cold still stop with a
-       NaN solution at CORE_RST's release, which is open and listed
+       no transient deck keeps a step cap or shunt. The startup runs at tt and ss_cold and the
+       supply run at tt still stop, because ngspice retries a failed step from a Newton iterate
+       that is not a number (Design failures, Reference source into a bare diode); listed as
+       tool rows, with stand-in runs on the KLU solver
    * - N2
      - A transconductor whose tail the steering took away kept no zeroing loop, so its stored
        correction was stale when the tail came back: 1.8 mV at tt and 2.9 mV at ff_hot next to
@@ -170,7 +172,9 @@ review found, and each names the fix now in the circuit or bench and what covers
      - ``loop``, ``autozero``, ``output_loop`` and ``noise`` start from ngspice's own operating
        point (Newton, then gmin and source stepping), and each point that finds none is counted
        and fails the bench. In the whole runs of 2026-12-23 no point at tt or ff_hot failed to find
-       one, and half A at 2.0 V at ss_cold did; that is open and listed
+       one, and half A at 2.0 V at ss_cold did, in gmin stepping. With the signal half's capacitors
+       held through 100 Ohm every point solves at the three corners (Design failures, Loop points
+       lost at ss_cold); the crossing ss_cold_3v6 still loses points and is listed
    * - N4
      - The autozero bench had the capacitor on the wrong side of the break, compared a vector
        named n, and used ideal full tails.
