@@ -30,6 +30,25 @@ integration a 14.5 us follow record then ran in 31 s instead of 55 s, and its OU
 with the trtol 1 run within 0.4 mV at the edges and a few microvolts between them. Every
 transient deck now integrates with Gear, see "Reference source into a bare diode".
 
+Unknown clock level in the co-simulated sequencer
+-------------------------------------------------
+
+In the whole run of 2026-12-24 the offset run at ff_hot, mismatch sample 7, stopped handing
+over at 49.17 us: PH1 to PH4 all fell and stayed low with READY high, OUT froze at 1.35 V while
+the input went on to 3.5 V, and the post script found five levels instead of seven. A copy of
+the deck that saves the sequencer's nodes shows owner_a at 0.66 V, half of VCORE, from the clock
+edge at 49.165 us on. That is the output bridge's level for an unknown state: the state flops in
+Icarus had stored X. The input bridge read CLK as unknown whenever a time point fell between its
+limits of 0.55 and 0.56 V, so a rising edge could reach the kit's flop models as 0 to X to 1, and
+a flop whose D differs from Q stores X on such an edge. owner_a feeds its own D through the
+toggle, so it never recovered, and with owner_a between levels the phase gates held every switch
+open. A chip's flops see a clock and not a band of doubt, so this is the bench's interface and
+not the sequencer.
+
+Fix: both limits of the input bridge sit at 0.555 V, so every level reads as 0 or 1. The copy of
+the failing deck then ran through with the handovers going on (run ``offset`` at ff_hot,
+sample 7).
+
 Transient runs stop with "timestep too small"
 ----------------------------------------------
 
@@ -367,9 +386,11 @@ First phase after a step off a rail
 -----------------------------------
 
 The project row ``offset_first_phase`` judges the half that carries the first phase after an
-input step, with the correction it stored at the level before. In the whole run of 2026-12-23
-it reads up to 1.84 mV at tt and ff_hot and 2.32 mV at ss_cold (mismatch sample 7 each), against
-0.5 mV, while every settled phase stays under 0.16 mV. The post log of tt sample 7 shows where
+input step, with the correction it stored at the level before, at tt with eight mismatch
+samples. In the whole run of 2026-12-23 it read 1.84 mV (sample 7), against 0.5 mV, and the
+offset runs at the other corners printed up to 1.84 mV at ff_hot and 2.32 mV at ss_cold, while
+every settled phase stayed under 0.16 mV. With the switch dummies of 2026-12-24 it reads 1.80 mV
+(sample 3, after the step from VDD - 0.1 V down to VMID). The post log of tt sample 7 shows where
 it comes from: 1840 uV after the step from 0.1 V to 1.36 V, 758 uV after the step from
 VDD - 0.1 V to 1.46 V, -480 uV after the step from 1.46 V down to 0.1 V, and under 105 uV after
 the small steps near VMID.

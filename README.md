@@ -91,7 +91,7 @@ The project's own rows, from the design review:
 | powerdown_out_leakage | at most 1 uA | 0.9 nA | 0.6 nA | 14 nA | met | powerdown |
 | wakeup_out_idle | at most 1 uA | 23.5 uA as PD falls | 23.2 uA | 16.5 uA | pending | wakeup |
 | startup_ready_held | at most 0.1 of VCORE | run stopped | run stopped | 4.7e-6 | pending | startup |
-| offset_first_phase (8 mismatch samples) | at most 0.5 mV | 1.84 mV | 2.32 mV | 1.84 mV | pending | offset |
+| offset_first_phase (8 mismatch samples at tt) | at most 0.5 mV | 1.80 mV | | | pending | offset |
 
 "Run stopped" is a transient run that ended with "timestep too small", its Newton solution not a
 number: the supply run at tt on a clock edge and the startup runs at tt and ss_cold as CORE_RST is
