@@ -382,6 +382,12 @@ release ramp stopped at 3.39 us. At ss_cold, KLU with 1 fF on every node stopped
 ramp at 5.39 us, and Sparse with steps of at most 2 ns in the second at 6.35 us. These figures
 are estimates from another solver and are not signed off.
 
+The change of the drawn half on 2026-12-24 (Handover kick at the output) moved the stops again.
+In that day's whole run the supply run at tt and the startup run at tt completed (325 uA, and the
+bias settled in 3.22 us), the startup run at ss_cold stopped in all three ramps, and the
+powerdown runs at tt and ss_cold, which had completed the day before, stopped in the supply ramp
+between 0.21 and 0.51 us, with the KLU solver as well.
+
 First phase after a step off a rail
 -----------------------------------
 
