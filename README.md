@@ -53,8 +53,8 @@ cells/danpong.spice.
 
 ## Results
 
-Figures from the whole `signoff run` of 2026-12-23 on this circuit (`make test` on a clean clone,
-every bench at every corner, run "whole run of 2026-12-23" in the notes), with the drawn half
+Figures from the whole `signoff run` of 2026-12-24 on this circuit (`make test` on a clean clone,
+every bench at every corner, run "whole run of 2026-12-24" in the notes), with the drawn half
 extracted (capacitance only) in every bench of the whole circuit and the bias, drivers and output
 stage as schematics. Mismatch figures are the worst of the row's fixed-seed samples. The design
 failure notes (doc/failures.rst) give the cause of each miss, and signoff/pending lists every row
@@ -62,20 +62,20 @@ that is not met, with its reason.
 
 | row | limit | tt | ss_cold | ff_hot | state | netlist | bench |
 |---|---|---|---|---|---|---|---|
-| function_typical, function | at most 5 mV | 3.30 mV | 2.38 mV | 4.58 mV | met | extracted half | follow |
+| function_typical, function | at most 5 mV | 3.29 mV | 2.41 mV | 4.62 mV | met | extracted half | follow |
 | function_typical_handovers, function_handovers | at least 4 | 4 | 4 | 4 | met | extracted half | follow |
 | thd | at most -60 dB | -72.7 dB | -71.0 dB | -77.4 dB | met | extracted half | thd |
-| thd_mismatch | at most -60 dB | -72.1 dB worst of 5 | | | met | extracted half | thd |
-| offset (8 mismatch samples a corner) | at most 0.5 mV | 0.129 mV | 0.098 mV | 0.153 mV | met | extracted half | offset |
-| phase_margin | at least 55 deg | 63.1 deg | 69.6 deg | 59.6 deg | met | extracted half | loop |
-| unity_gain | at least 3 MHz | 4.07 MHz | 4.68 MHz | 3.64 MHz | met | extracted half | loop |
-| quiescent_current | at most 700 uA | run stopped | | | pending | extracted half | supply |
-| powerdown_current | at most 2 uA | 0.29 uA | 0.24 uA | 0.95 uA | met | extracted half | powerdown |
+| thd_mismatch | at most -60 dB | -71.9 dB worst of 5 | | | met | extracted half | thd |
+| offset (8 mismatch samples a corner) | at most 0.5 mV | 0.082 mV | 0.064 mV | 0.099 mV | met | extracted half | offset |
+| phase_margin | at least 55 deg | 62.8 deg | 69.3 deg | 59.3 deg | met | extracted half | loop |
+| unity_gain | at least 3 MHz | 4.06 MHz | 4.68 MHz | 3.63 MHz | met | extracted half | loop |
+| quiescent_current | at most 700 uA | 325 uA | | | met | extracted half | supply |
+| powerdown_current | at most 2 uA | run stopped | run stopped | 0.95 uA | pending (tool) | extracted half | powerdown |
 | wakeup | at most 20 us | 9.68 us | 10.16 us | 11.26 us | met | extracted half | wakeup |
 | autozero_stability | at least 55 deg | 90.8 deg | 91.8 deg | 91.3 deg | met | schematic transconductors | autozero |
 | output_stage_loop | at most 0.9 | 0.53 | 0.53 | 0.54 | met | schematic | output_loop |
-| bias_startup | at most 5 us | run stopped | run stopped | 2.90 us | pending | extracted half | startup |
-| half_offset (drawn half, 8 mismatch samples at tt) | at most 0.5 mV | 0.110 mV | | | met | extracted | half |
+| bias_startup | at most 5 us | 3.22 us | run stopped | 2.90 us | pending (tool) | extracted half | startup |
+| half_offset (drawn half, 8 mismatch samples at tt) | at most 0.5 mV | 0.113 mV | | | met | extracted | half |
 | model_agreement | within 3 dB | model not built | | | pending | | model |
 | sequencer_bench, sequencer_reset | no failures, no unknown outputs | not built | | | pending | | sequencer |
 | flow_routing, flow_slack_slow, flow_slack_fast | no violations, no negative slack | not built | | | pending | | flow |
@@ -86,26 +86,27 @@ The project's own rows, from the design review:
 
 | row | limit | tt | ss_cold | ff_hot | state | bench |
 |---|---|---|---|---|---|---|
-| nonoverlap_min | at least 1 ns | 4.18 ns | 4.74 ns | 3.63 ns | met | follow |
-| nonoverlap_max | at most 10 ns | 4.34 ns | 5.08 ns | 3.75 ns | met | follow |
-| powerdown_out_leakage | at most 1 uA | 0.9 nA | 0.6 nA | 14 nA | met | powerdown |
+| nonoverlap_min | at least 1 ns | 4.21 ns | 4.76 ns | 3.65 ns | met | follow |
+| nonoverlap_max | at most 10 ns | 4.33 ns | 5.06 ns | 3.74 ns | met | follow |
+| powerdown_out_leakage | at most 1 uA | run stopped | run stopped | 14 nA | pending (tool) | powerdown |
 | wakeup_out_idle | at most 1 uA | 23.5 uA as PD falls | 23.2 uA | 16.5 uA | pending | wakeup |
-| startup_ready_held | at most 0.1 of VCORE | run stopped | run stopped | 4.7e-6 | pending | startup |
+| startup_ready_held | at most 0.1 of VCORE | 1.4e-6 | run stopped | 4.7e-6 | pending (tool) | startup |
 | offset_first_phase (8 mismatch samples at tt) | at most 0.5 mV | 1.80 mV | | | pending | offset |
 
 "Run stopped" is a transient run that ended with "timestep too small", its Newton solution not a
-number: the supply run at tt on a clock edge and the startup runs at tt and ss_cold as CORE_RST is
-released. ngspice retries a step that failed to converge from the failed Newton iterate, which
-the kit's OSDI models evaluate, so one iterate that is not a number stops the run at every step
-size; a scratch deck shows it (Design failures, Reference source into a bare diode). These rows
-are listed with reasons that start with "tool:", and the same decks with the KLU solver stand in
-as estimates: 325 uA quiescent at tt, and the bias settled in 3.22 us at tt and 3.57 us at
-ss_cold. The loop bench holds the signal half's offset capacitors through 100 Ohm, with which
-every point solves at every corner (Design failures, Loop points lost at ss_cold). The wakeup and wakeup_out_idle figures come from the wakeup runs after the
-handover fix (Design failures, Handover kick at the output). The follow figure compares OUT with
-the INP pin, which the switches kick by up to 2.3 mV for about a nanosecond at each handover. The
-thd and offset runs take longer than the 5 CPU-minute budget of a bench run (555 s and about
-380 s at tt), which stays listed.
+number: the powerdown runs at tt and ss_cold in the supply ramp, and the startup run at ss_cold in
+all three ramps. ngspice retries a step that failed to converge from the failed Newton iterate,
+which the kit's OSDI models evaluate, so one iterate that is not a number stops the run at every
+step size; a scratch deck shows it (Design failures, Reference source into a bare diode). Which
+runs stop moves with any change of the circuit: the day before, the supply run at tt and the
+startup run at tt stopped and the powerdown runs completed (0.29 uA at tt, 0.24 uA at ss_cold).
+These rows are listed with reasons that start with "tool:". As a stand-in, the startup deck at
+ss_cold with the KLU solver settles in 3.57 us for both supply orders. The loop bench holds the
+signal half's offset capacitors through 100 Ohm, with which every point solves at every corner
+(Design failures, Loop points lost at ss_cold). The follow figure compares OUT with the INP pin,
+which the switches kick by up to 2.3 mV for about a nanosecond at each handover. The thd and
+offset runs take longer than the 5 CPU-minute budget of a bench run (597 s and 411 to 451 s at
+tt in the whole run of 2026-12-24, which took 43 minutes on 8 cores), which stays listed.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges, outside CI; doc/crossings.rst holds what it printed.
