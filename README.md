@@ -106,7 +106,8 @@ signal half's offset capacitors through 100 Ohm, with which every point solves a
 (Design failures, Loop points lost at ss_cold). The follow figure compares OUT with the INP pin,
 which the switches kick by up to 2.3 mV for about a nanosecond at each handover. The thd and
 offset runs take longer than the 5 CPU-minute budget of a bench run (597 s and 411 to 451 s at
-tt in the whole run of 2026-12-24, which took 43 minutes on 8 cores), which stays listed.
+tt in the whole run of 2026-12-24), which stays listed. The whole CI run took 46 minutes on 8 cores
+against the 30 that the project allows, most of it in these records, and is listed too.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges, outside CI; doc/crossings.rst holds what it printed.
