@@ -13,7 +13,7 @@ VIREF viref 0 pwl(0 0 1u {vdd})
 * output resistance (6 MOhm): 2.0 uA at tt whatever VDD, as the mirror's Vsg is 1.2 V there,
 * and by estimate within 3% where Vsg moves by 0.35 V at the corners. The rail ramps with
 * the supplies. An ideal source in its place stopped the supply run in its ramp at 0.21 us;
-* runs still stop elsewhere (Design failures, Reference source into a bare diode).
+* runs still stop elsewhere (Design failures, Runs stopped by a NaN iterate).
 VNEG vneg 0 pwl(0 0 1u -10)
 RSET gref vneg {(vdd-1.2+10)/2u}
 XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
@@ -40,7 +40,7 @@ VMIDL mid 0 pwl(0 0 1u {vdd/2})
 
 * Gear integration: with the trapezoidal rule, ramps at ss_cold stopped on the edges of the
 * VCORE detector near VDD = 0.8 V (timestep too small), where 1 ns steps pass with every node
-* inside its rails and Gear passes (Design failures, Reference source into a bare diode)
+* inside its rails and Gear passes (Design failures, Runs stopped by a NaN iterate)
 .option method=gear
 .tran 10n 25u uic
 .save v(inp) v(out) v(ready) v(vdd) v(xdut.ph1h) v(xdut.ph1hb) v(xdut.ph2h) v(xdut.ph2hb)

@@ -9,7 +9,7 @@ VIREF viref 0 {vdd}
 * The set current comes from a -10 V bench rail through a resistor, a source with finite
 * output resistance (6 MOhm): 2.0 uA at tt whatever VDD, as the mirror's Vsg is 1.2 V there,
 * and by estimate within 3% where Vsg moves by 0.35 V at the corners. Every bench takes the
-* same source (Design failures, Reference source into a bare diode).
+* same source (Design failures, Runs stopped by a NaN iterate).
 VNEG vneg 0 -10
 RSET gref vneg {(vdd-1.2+10)/2u}
 XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u

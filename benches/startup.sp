@@ -11,7 +11,7 @@ VIREF viref 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} {vdd})
 * output resistance (6 MOhm): 2.0 uA at tt whatever VDD, as the mirror's Vsg is 1.2 V there,
 * and by estimate within 3% where Vsg moves by 0.35 V at the corners. The rail ramps with
 * the supplies. An ideal source in its place stopped the supply run in its ramp at 0.21 us;
-* runs still stop elsewhere (Design failures, Reference source into a bare diode).
+* runs still stop elsewhere (Design failures, Runs stopped by a NaN iterate).
 VNEG vneg 0 pwl(0 0 {vdd_start} 0 {vdd_start+1u} -10)
 RSET gref vneg {(vdd-1.2+10)/2u}
 XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
@@ -39,7 +39,7 @@ VPROBEP drain_p 0 0
 
 * Gear integration: with the trapezoidal rule, ramps at ss_cold stopped on the edges of the
 * VCORE detector near VDD = 0.8 V (timestep too small), where 1 ns steps pass with every node
-* inside its rails and Gear passes (Design failures, Reference source into a bare diode)
+* inside its rails and Gear passes (Design failures, Runs stopped by a NaN iterate)
 .option method=gear
 .tran 10n 7u
 .save i(vproben) i(vprobep) v(vdd) v(vcore) v(pd) v(ready) v(xdut.xcore.xbias.core_n) v(xdut.xcore.nocore)

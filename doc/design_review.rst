@@ -148,7 +148,7 @@ review found, and each names the fix now in the circuit or bench and what covers
      - ``startup`` prints the lowest ``core_n`` in the ramps and the VDD at which NOCORE falls;
        no transient deck keeps a step cap or shunt. The startup runs at tt and ss_cold and the
        supply run at tt still stop, because ngspice retries a failed step from a Newton iterate
-       that is not a number (Design failures, Reference source into a bare diode); listed as
+       that is not a number (Design failures, Runs stopped by a NaN iterate); listed as
        tool rows, with stand-in runs on the KLU solver
    * - N2
      - A transconductor whose tail the steering took away kept no zeroing loop, so its stored

@@ -28,7 +28,7 @@ which is what showed it.
 Fix: the co-simulated decks set the control variable ``xtrtol`` back to 7. With trapezoidal
 integration a 14.5 us follow record then ran in 31 s instead of 55 s, and its OUT - INP agreed
 with the trtol 1 run within 0.4 mV at the edges and a few microvolts between them. Every
-transient deck now integrates with Gear, see "Reference source into a bare diode".
+transient deck now integrates with Gear, see "Runs stopped by a NaN iterate".
 
 Unknown clock level in the co-simulated sequencer
 -------------------------------------------------
@@ -176,7 +176,7 @@ transient operating point with a supply ramp (``optran 1 1 1 10n 20u 10u``) repo
 wrong point (OUT 2.09 V for 2.4 V at the input). It is open and listed.
 
 Stale correction after the steering hands the tail back
--------------------------------------------------------
+-----------------------------
 
 A transconductor whose tail the steering took away kept no zeroing loop, so its correction was
 stale when the tail came back: 1.8 mV at tt and 2.9 mV at ff_hot next to VMID. A floor of a
@@ -285,8 +285,8 @@ group's nMOS sat more than 20 um from a substrate tie (latch-up rule LU.b), and 
 keep-alive pMOS had its middle 20.8 um from its well ties (LU.a); both got ties. Magic's
 ``plot pnm`` gives a blank picture without a display, so the PNG is painted from a flattened CIF.
 
-Reference source into a bare diode
-----------------------------------
+Runs stopped by a NaN iterate
+-----------------------------
 
 With the benches' IREF taken through a kit pMOS mirror, the whole-circuit run stopped with
 "timestep too small" at ss_cold in thd, powerdown and startup, in the supply run at tt and in one
@@ -506,5 +506,5 @@ ss_cold (18.85 us). Each stop printed "node gref is nan" for every retry from 12
 2.5e-20 s, with either solver and with the dummy devices taken out of a scratch copy, so once
 the Newton solution had turned NaN no smaller step recovered it. The pulse clock's corners cut
 the step and restart the integration order just before each handover, which the runs that
-complete may depend on. This is the open fault of "Reference source into a bare diode", and
+complete may depend on. This is the open fault of "Runs stopped by a NaN iterate", and
 both changes wait for it. Both rows stay listed.

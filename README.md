@@ -97,7 +97,7 @@ The project's own rows, from the design review:
 number: the powerdown runs at tt and ss_cold in the supply ramp, and the startup run at ss_cold in
 all three ramps. ngspice retries a step that failed to converge from the failed Newton iterate,
 which the kit's OSDI models evaluate, so one iterate that is not a number stops the run at every
-step size; a scratch deck shows it (Design failures, Reference source into a bare diode). Which
+step size; a scratch deck shows it (Design failures, Runs stopped by a NaN iterate). Which
 runs stop moves with any change of the circuit: the day before, the supply run at tt and the
 startup run at tt stopped and the powerdown runs completed (0.29 uA at tt, 0.24 uA at ss_cold).
 These rows are listed with reasons that start with "tool:". As a stand-in, the startup deck at
