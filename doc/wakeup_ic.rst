@@ -29,6 +29,7 @@ Results of the run of 2026-12-24, with the circuit as committed here:
 
 Both wake-ups meet the 20 us limit and come within 0.1 us of the bench's own run from a plain
 ramp on the extracted half (9.68 us), because the power-down shorts empty the capacitors long
-before PD falls. The pin current is the
-nanosecond kick at the start of the joint zeroing that the project row ``wakeup_out_idle`` misses
-in every run (Design failures, "Cc kicked the idle output at wake-up").
+before PD falls. The pin current is the peak that the project row ``wakeup_out_idle`` misses in
+every run. This run takes the half as a schematic, and which of the two nanosecond spikes sets
+it, at PD's fall or at the start of the joint zeroing, was not read from its record (Design
+failures, "Cc kicked the idle output at wake-up").
