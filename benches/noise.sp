@@ -31,9 +31,9 @@ RLOAD out mid 10k
 CLOAD out mid 50p
 VMIDL mid 0 {vdd/2}
 
-* the signal half's offset capacitors held at VZ for DC, as in the loop bench
-RHOLDAN xdut.xhalfa.capn xdut.vz 1
-RHOLDAP xdut.xhalfa.capp xdut.vz 1
+* the signal half's offset capacitors held at VZ for DC through 100 Ohm, as in the loop bench
+RHOLDAN xdut.xhalfa.capn xdut.vz 100
+RHOLDAP xdut.xhalfa.capp xdut.vz 100
 
 .control
 * plain Newton from zero for the operating point

@@ -237,8 +237,10 @@ an ideal resistor for RZ it stalls at 1.6 nS instead. The device that returns Na
 
 The bench now holds the signal half's capacitors through 100 Ohm. Every ss_cold point then solves
 (58 points, 69.6 deg and 4.68 MHz, and ss_cold_bcs 58.5 deg and 5.58 MHz), and at every point
-that the 1 Ohm run solved the margin moves by under 0.001 deg and fu by under 0.1 kHz. Every
-point still needs dynamic gmin stepping, as plain Newton fails from the zero start, so the stall
+that the 1 Ohm run solved the margin moves by under 0.001 deg and fu by under 0.1 kHz. The
+noise bench holds the same capacitors and takes 100 Ohm too; its figures did not move (50.6,
+41.4 and 55.8 nV/rtHz, ``signoff sim`` runs of noise at tt, ss_cold and ff_hot on 2026-12-24).
+Every point still needs dynamic gmin stepping, as plain Newton fails from the zero start, so the stall
 can come back at another point or corner.
 
 It does at ss_cold_3v6, where half A found no operating point at 0.1 to 0.4 V before the run was
