@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := follow supply powerdown wakeup startup loop autozero output_loop noise thd offset
 TOOLS := ngspice yosys iverilog vvp tclsh magic signoff
 
-.PHONY: all tools sequencer layout benches test selftest signoff pending crossings wakeup-ic clean
+.PHONY: all tools sequencer layout flow benches test selftest signoff pending crossings wakeup-ic clean
 
 all: layout benches
 
@@ -31,6 +31,10 @@ layout: tools
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/danpong_half.tcl </dev/null
 	test -s build/layout/danpong_half.gds
 	tclsh layout/danpong_half_png.tcl
+
+# the sequencer through the stock OpenROAD flow under build/flow, and its picture
+flow:
+	tclsh flow/danpong_sequencer.tcl -image doc/danpong_sequencer_routed.png
 
 # every bench runs even when one fails; the rows' states are printed together at the end
 benches: sequencer

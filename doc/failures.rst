@@ -510,3 +510,24 @@ the Newton solution had turned NaN no smaller step recovered it. The pulse clock
 the step and restart the integration order just before each handover, which the runs that
 complete may depend on. This is the open fault of "Runs stopped by a NaN iterate", and
 both changes wait for it. Both rows stay listed.
+
+Delay chain removed by the placer
+---------------------------------
+
+The first run of the stock flow on the sequencer routed without violations, but its final
+netlist had no sg13g2_dlygate4sd3_1 and none of the seven sg13g2_buf_2 output buffers. The
+stock global placement calls ``remove_buffers`` before its timing-driven pass, and the log of
+that step (3_3_place_gp) reads "Removed 18 buffers", which are the 11 delay cells and the 7
+output buffers. The ``keep`` attributes of the RTL only hold in Yosys. Without the chain both
+switches of a half would change on the same clock edge, with no non-overlap. Port buffering
+then added an sg13g2_buf_1 behind each output.
+
+Marking every cell of the phases module and the clock gate with ``set_dont_touch`` before the
+floorplan kept them, but the power grid step then warned "marked do not touch and will be
+skipped in global connections" (ODB-0383) for each of them, and the special nets of the final
+DEF listed VDD and VSS for the other cells only. The mark is now set by a hook just before
+global placement, after the grid is connected, and ``DONT_BUFFER_PORTS`` is set. The script
+fails if any log holds ODB-0383, or if the final netlist has another number of delay cells
+than the synthesised one. The run after the fix kept all 11 delay cells and 7 buffers, connected every
+cell to VDD and VSS, and gave 0 violations with 0.294 ns of slack at the slow corner and
+0.124 ns at the fast one.

@@ -133,11 +133,37 @@ signoff/pending, which `make test` prints at the end.
 | `make test` | the own tests, `signoff run` on each configuration, then signoff/pending |
 | `make selftest` | the measurement code's tests only |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
+| `make flow` | the sequencer placed and routed by the stock OpenROAD flow, its three figures and doc/danpong_sequencer_routed.png |
 | `make wakeup-ic` | wake-up with the offset capacitors starting at 0 V and at VDD, recorded in "Wake-up from charged offset capacitors" |
 
 The build needs ngspice, Yosys, Icarus Verilog, tclsh, Magic and the IHP SG13G2 kit under
 `$PDK_ROOT`; `make` stops with the name of whatever is missing. `.ci/run` installs the Debian
 packages it uses and calls `make test`.
+
+## Sequencer place and route
+
+The sequencer is also placed and routed by the stock OpenROAD-flow-scripts flow of the
+ihp-sg13g2 platform in `$FLOW_HOME`. `tclsh flow/danpong_sequencer.tcl` runs it from synthesis
+to the final stage with flow/config.mk and flow/danpong_sequencer.sdc, on a 140 by 140 um die,
+and keeps every output under build/flow/. It then times the final database with its extracted
+parasitics, one Liberty corner at a time (slow at 1.08 V and 125 C, fast at 1.32 V and -40 C),
+with the 5% derate of the constraints, and prints three lines:
+
+```
+route_violations = 0
+slack_slow_ns = 0.294
+slack_fast_ns = 0.124
+```
+
+route_violations counts the DRC violations and antenna-violating nets left after detailed
+routing, and each slack is the worst of setup and hold at its corner. PD and CORE_RST are
+asynchronous and are not timed, so the worst slack is a hold check between the two reset
+synchroniser flops. The script exits non-zero when the flow fails, when a report is missing, or
+when a cell of the delay chain is lost on the way. The bench `flow` in signoff/danpong.toml
+runs it for the rows flow_routing, flow_slack_slow and flow_slack_fast. The whole flow takes
+about 40 s on two threads. `make flow` also draws doc/danpong_sequencer_routed.png from the
+final GDS with KLayout (flow/danpong_sequencer_png.py). The flow needs OpenROAD, KLayout and
+the flow scripts, which are not part of `make tools`.
 
 ## Layout of the repository
 
@@ -146,6 +172,7 @@ packages it uses and calls `make test`.
 | cells/ | one SPICE subcircuit per block |
 | layout/ | the Magic script of the drawn half and the script of its picture |
 | rtl/ | the sequencer |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | benches/ | one ngspice deck per bench |
 | scripts/ | sequencer synthesis and netlisting, bench post-processing, measurement code |
 | signoff/ | sign-off configuration, locked limits and the pending list |
