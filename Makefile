@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := follow supply powerdown wakeup startup loop autozero output_loop noise thd offset
 TOOLS := ngspice yosys iverilog vvp tclsh magic signoff
 
-.PHONY: all tools sequencer layout flow benches test selftest signoff pending crossings wakeup-ic clean
+.PHONY: all tools sequencer layout flow benches test selftest signoff pending crossings wakeup-ic datasheet-plots datasheet-table clean
 
 all: layout benches
 
@@ -74,6 +74,15 @@ crossings: sequencer
 # D4: wake-up from offset capacitors charged to 0 V and to VDD, outside CI
 wakeup-ic: sequencer
 	tclsh scripts/wakeup_ic.tcl
+
+# datasheet curves and figure tables from a sign-off run's folder, outside CI; the plots need
+# gnuplot, and PLOTS picks some of thd, offset, loop and wakeup
+RUN ?= build/signoff/danpong
+datasheet-plots:
+	tclsh scripts/datasheet_plots.tcl $(RUN) "$(NAME)" $(PLOTS)
+
+datasheet-table:
+	tclsh scripts/datasheet_table.tcl $(RUN) "$(NAME)"
 
 clean:
 	rm -rf build

@@ -54,6 +54,8 @@ let pm_worst = 1000
 let fu_worst = 1e12
 let failed = 0
 let points = 0
+set wr_singlescale
+set wr_vecnames
 foreach half 1 2
   if $half = 2
     alter vph1 dc = $&vcore_param
@@ -92,6 +94,12 @@ foreach half 1 2
       * the running worst lives in the const plot, which destroy leaves alone
       set fu_now = "$&fu_mhz"
       set pm_now = "$&pm"
+      * Bode record of the worst margin so far, rewritten at each new worst
+      if $pm_now < pm_worst
+        let common_mode = 0*mag + cm
+        let signal_half = 0*mag + $half
+        wrdata loop_worst.txt mag phase common_mode signal_half
+      end
       setplot const
       if $fu_now < 0
         let failed = failed + 1

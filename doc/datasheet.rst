@@ -1,0 +1,337 @@
+danpong datasheet
+=================
+
+danpong is a rail-to-rail operational amplifier for IHP SG13G2 that removes its own offset by
+ping-pong auto-zeroing (Opris and Kovacs, A Rail-to-Rail Ping-Pong Op-Amp, section II). It is
+delivered as a hard macro and is meant to buffer microcontroller pins into an ADC as a unity-gain
+follower, with low distortion from 0.1 V to VDD - 0.1 V on a 3.3 V supply.
+
+The amplifier contains two identical halves. While one half carries the signal, the other shorts
+its inputs and stores its own offset on two offset capacitors, one for its nMOS-input and one for
+its pMOS-input transconductor, so both input pairs are nulled separately and the offset step that
+a plain rail-to-rail stage shows at its crossover is removed. Every 2.5 us the halves swap. Both
+halves drive one class-AB output stage with Miller compensation. Each half steers its tail
+current between its nMOS and pMOS pairs, which keeps its gm, and so the follower's bandwidth,
+nearly flat over the input range. That flat bandwidth is what keeps THD low near the rails.
+
+A small sequencer on the 1.2 V core supply divides the 1.6 MHz clock into the four
+non-overlapping switch phases (200 kHz ping-pong cycle) and orders the wake-up from power-down.
+Level-shifting drivers take the phases to the switches at VDD. The analog blocks use the 3.3 V
+sg13_hv MOS devices and cap_cmim capacitors, and the sequencer is synthesised onto
+sg13g2_stdcell.
+
+Pins
+----
+
+The top-level subcircuit is ``danpong INP INN OUT IREF CLK PD READY VDD VCORE VSS``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - INP
+     - input
+     - VDD
+     - non-inverting input, 0 to VDD
+   * - INN
+     - input
+     - VDD
+     - inverting input, tied to OUT outside the macro for a follower
+   * - OUT
+     - output
+     - VDD
+     - output, high-impedance in power-down and until the halves are zeroed after wake-up
+   * - IREF
+     - input
+     - VDD
+     - 2 uA reference current, sunk by the macro
+   * - CLK
+     - input
+     - VCORE
+     - 1.6 MHz clock
+   * - PD
+     - input
+     - VCORE
+     - power-down, asynchronous, high is off
+   * - READY
+     - output
+     - VCORE
+     - asserted once the output is released
+   * - VDD
+     - supply
+     -
+     - analog supply
+   * - VCORE
+     - supply
+     -
+     - core supply of the sequencer and the drivers' inputs
+   * - VSS
+     - supply
+     -
+     - ground of both domains
+
+Operating conditions
+--------------------
+
+The figures below are taken at three corners, which span the operating conditions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDD
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VCORE
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - CLK frequency
+     -
+     - 1.6
+     -
+     - MHz
+   * - IREF
+     -
+     - 2
+     -
+     - uA
+   * - Input common mode for the offset figures
+     - 0.1
+     -
+     - VDD - 0.1
+     - V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - Resistors and capacitors
+     - VDD
+     - VCORE
+     - Temperature
+   * - tt
+     - typical
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+   * - ss_cold
+     - slow
+     - wcs
+     - 3.0 V
+     - 1.08 V
+     - -40 C
+   * - ff_hot
+     - fast
+     - bcs
+     - 3.6 V
+     - 1.32 V
+     - 85 C
+
+VDD may come up before VCORE. Every driver channel rests off while VCORE is absent, and the bias
+holds the sequencer in reset until it runs, so PD may be tied low.
+
+Application circuit
+-------------------
+
+Every figure in this datasheet is taken with the macro as a unity-gain follower that drives
+10 kOhm to mid-supply in parallel with 50 pF, which stands for the ADC's input.
+
+::
+
+                       VDD 3.0 to 3.6 V           VCORE 1.2 V
+                             |                         |
+                   +---------+-------------------------+---------+
+   source --1k---> | INP                                   CLK   | <--100-- 1.6 MHz clock
+                   |                                       PD    | <--100-- low to run
+             +---> | INN             danpong               READY | ---> high once OUT is driven
+             |     |                                             |
+             |     | IREF               OUT                VSS   |
+             |     +--+------------------+------------------+----+
+             |        |                  |                  |
+             |     2 uA sunk             |                 GND
+             |                           |
+             +---------------------------+-----> ADC input
+                                         |
+                                  10 kOhm || 50 pF
+                                         |
+                                      VDD / 2
+
+The testbenches drive INP through 1 kOhm, and CLK and PD through 100 Ohm with 1 ns edges. IREF
+takes its 2 uA from a kit pMOS mirror on its own supply, set from a -10 V bench rail through a
+resistor, so that the pin sees a source with finite output resistance and real compliance, as
+it would on chip.
+
+Two effects of the switching reach the pins and are worth knowing when the ADC's sampling is
+timed. The input switches kick INP by up to 2.3 mV for about a nanosecond at each handover with
+the 1 kOhm source. OUT moves by about 0.1 mV at each handover (Design failures, Handover kick at
+the output), every 2.5 us.
+
+Operation
+---------
+
+In normal operation the halves hand over every four clock periods, and each half zeroes for
+the whole 2.5 us that the other one carries the signal. The four phases come from one owner bit
+and a copy of it through kit delay cells, so the zeroing and signal switches of a half never
+overlap. The project rows ``nonoverlap_min`` and ``nonoverlap_max`` hold the gap at the switch
+gates between 1 and 10 ns.
+
+PD high resets the sequencer, opens every switch, turns the bias off, disables the output stage
+and shorts the offset capacitors. When PD falls, the bias starts at once, the sequencer
+synchronises PD, waits, zeroes both halves together for 2.5 us and then releases the output with
+half A in the signal path and asserts READY. In the wakeup runs READY rose 9.35 us after PD fell
+at tt, 9.98 us at ss_cold and 8.73 us at ff_hot, and OUT settled within 0.5 mV after that
+(row ``wakeup``). The capacitors are shorted in power-down, so a wake-up does not depend on what
+they held before (Wake-up from charged offset capacitors).
+
+Results
+-------
+
+The figures come from the whole sign-off run of 2026-12-24 (``make test`` on a clean clone) at
+the three corners, with fixed-seed mismatch samples where a row asks for them. Min and max are
+taken over every corner and sample of a row, and typ is the value at tt without mismatch, so a
+row judged on mismatch samples alone has no typ. The netlist column is what the run's values
+file says. Note that signoff labels every figure of this configuration "schematic", although
+every bench of the whole circuit simulates the drawn half from its extracted netlist
+(capacitance only), with the bias, drivers and output stage as schematics. A row that is not on
+the project's pending list passed in that run, and a row on the list is marked as not met, with
+the best figure of its reason. The drawn half is also signed off on its own, with DRC, LVS and
+its own offset row, in its own configuration.
+
+.. include:: datasheet_table.rst
+
+Stretch rows
+------------
+
+Stretch rows are printed and gate nothing. ``thd_1k`` asks for -72 dB at 1 kHz with a VDD - 0.2 V
+peak-to-peak input, from the real-number model, which is not built yet, so it was not run.
+
+``noise`` is an estimate. ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the input-referred density at 10 kHz comes from ``.noise`` with the switches held
+static and half A in the signal path. It leaves out the noise that auto-zeroing samples onto the
+offset capacitors and folds down from above the 200 kHz cycle, so we expect the running
+amplifier's density to be higher than the figure in the stretch table.
+
+Rows not met
+------------
+
+No row has been shown out of reach yet, so every row below stands on the pending list and blocks
+a release.
+
+Some transient runs stop with "timestep too small", with ngspice's Newton solution not a number.
+ngspice retries a failed step from the failed iterate, which the kit's OSDI models evaluate, so
+one iterate that is not a number stops the run at every step size (Design failures, Runs stopped
+by a NaN iterate). Which runs stop moves with any change of the circuit. These rows have reasons
+that start with "tool".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Best figure
+     - Why it is not met
+   * - ``powerdown_current``
+     - 0.95 uA at ff_hot, and 0.29 uA at tt and 0.24 uA at ss_cold in the whole run of
+       2026-12-23, before the switch dummies
+     - the power-down runs at tt and ss_cold stop in the supply ramp
+   * - ``powerdown_out_leakage``
+     - 14 nA at ff_hot
+     - the same power-down runs
+   * - ``bias_startup``
+     - 3.22 us at tt and 2.90 us at ff_hot, and 3.57 us at ss_cold with the KLU solver for both
+       supply orders
+     - the start-up run at ss_cold stops in all three ramps
+   * - ``startup_ready_held``
+     - 1.4e-6 of VCORE at tt and 4.7e-6 at ff_hot, and 1.9e-6 at ss_cold with the KLU solver
+     - the same start-up run
+   * - ``wakeup_out_idle``
+     - 23 uA at tt and ss_cold and 17 uA at ff_hot, against 1 uA
+     - a spike of under 1 fC on OUT as PD falls, and a kick of 12 to 14 uA at the start of the
+       joint zeroing (Design failures, Cc kicked the idle output at wake-up)
+   * - ``offset_first_phase``
+     - 0.43 to 1.80 mV over the eight samples at tt, against 0.5 mV
+     - after a step from near a rail, a pair that the rail collapsed stored no correction for its
+       own offset, so the first 2.5 us phase at the new level carries it (Design failures, First
+       phase after a step off a rail)
+   * - ``model_agreement``, ``thd_1k``
+     -
+     - the real-number model is not built
+   * - ``sequencer_bench``, ``sequencer_reset``
+     -
+     - the sequencer's self-checking bench and its reset test in Icarus are not built
+   * - ``flow_routing``, ``flow_slack_slow``, ``flow_slack_fast``
+     -
+     - the sequencer's OpenROAD flow script is not built
+
+For an ADC user the first-phase offset matters most. From the second phase after any input step,
+2.5 us later, the offset is back among the settled figures of the ``offset`` row. Two designs
+were run against it and a third was worked out and not built.
+
+Curves
+------
+
+The curves are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.tcl``) from the
+records that the benches write in a sign-off run's folder. Each title names the run.
+
+.. figure:: datasheet_offset.png
+
+   Residual input offset after auto-zero against common mode, for both halves, every settled
+   phase of every mismatch sample at each corner. The levels are 0.1 V, four levels around the
+   steering crossover VMID, VDD - 0.1 V, VMID again and 0.1 V again. The limit is 0.5 mV.
+
+.. figure:: datasheet_loop.png
+
+   Loop gain and phase of the follower with the switches static, at the common mode and half
+   that give the worst phase margin, from a ``signoff sim`` run of the loop bench at tt on
+   2026-12-24. Its printed figures are those of the whole run. Both halves are the same
+   extracted cell, so without mismatch half A and half B give the same curve.
+
+.. figure:: datasheet_wakeup.png
+
+   Wake-up from power-down release at each corner: PD and READY as fractions of VCORE, OUT
+   against its final value (the mean over the last ping-pong cycle) with the 0.5 mV band, and the
+   current out of the OUT pin.
+
+.. figure:: danpong_half.png
+
+   The drawn half, both transconductors with their switches, offset capacitors and gm steering.
+   Both halves of the macro are this cell.
+
+The curve of THD against input level, from the model bench's record, is not drawn yet, because
+the model bench does not exist. The plot script stops on any missing record rather than draw an
+empty plot.
+
+What was not run
+----------------
+
+- The real-number model, the model bench and with them ``model_agreement``, ``thd_1k`` and the
+  THD curve.
+- The sequencer's self-checking bench, its reset test and its OpenROAD flow.
+- The planted faults of the model, of a second circuit and of the logic.
+- The power-down runs at tt and ss_cold and the start-up run at ss_cold, which stop as described
+  above.
+- The loop bench at ss_cold and ff_hot since it writes its Bode record. The loop curve comes
+  from the run at tt alone.
+- ``make crossings`` on the current circuit. The last crossings run predates the switch dummies
+  and the loop bench's 100 Ohm holds (Crossings).
+
+The thd and offset runs take longer than the 5 CPU-minute budget of a bench run, and the whole
+CI run took 46 minutes on 8 cores against 30 (Design failures, Record benches over the run-time
+budget). Both stay on the pending list.

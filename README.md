@@ -135,6 +135,8 @@ signoff/pending, which `make test` prints at the end.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
 | `make flow` | the sequencer placed and routed by the stock OpenROAD flow, its three figures and doc/danpong_sequencer_routed.png |
 | `make wakeup-ic` | wake-up with the offset capacitors starting at 0 V and at VDD, recorded in "Wake-up from charged offset capacitors" |
+| `make datasheet-plots RUN=... NAME=...` | the datasheet's curves from a sign-off run's folder (gnuplot), PLOTS="offset loop wakeup thd" picks some |
+| `make datasheet-table RUN=... NAME=...` | the datasheet's figure tables from the same run's values |
 
 The build needs ngspice, Yosys, Icarus Verilog, tclsh, Magic and the IHP SG13G2 kit under
 `$PDK_ROOT`; `make` stops with the name of whatever is missing. `.ci/run` installs the Debian
@@ -177,4 +179,4 @@ the flow scripts, which are not part of `make tools`.
 | scripts/ | sequencer synthesis and netlisting, bench post-processing, measurement code |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | tests of the measurement code and their input files |
-| doc/ | design review table, design failures, recorded runs, the picture of the drawn half |
+| doc/ | datasheet with its generated tables and curves, design review table, design failures, recorded runs, the picture of the drawn half |
