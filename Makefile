@@ -9,9 +9,9 @@ export TMPDIR ?= /tmp
 CONFIG := signoff/danpong.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := follow supply powerdown wakeup startup loop autozero output_loop noise thd offset
-TOOLS := ngspice yosys iverilog vvp tclsh magic signoff
+TOOLS := ngspice yosys iverilog vvp sta tclsh magic signoff
 
-.PHONY: all tools sequencer layout flow benches test selftest signoff pending crossings wakeup-ic datasheet-plots datasheet-table clean
+.PHONY: all tools sequencer sequencer-bench layout flow benches test selftest signoff pending crossings wakeup-ic datasheet-plots datasheet-table clean
 
 all: layout benches
 
@@ -23,6 +23,10 @@ tools:
 
 sequencer: tools
 	tclsh scripts/build_sequencer.tcl
+
+# the sequencer's testbench and reset test in Icarus, around the real-number model
+sequencer-bench: sequencer
+	tclsh tests/sequencer/run.tcl
 
 # the drawn half from the kit's device generators, and its picture
 # Magic exits 0 after a script error, so the script deletes the old GDS first and the

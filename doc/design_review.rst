@@ -49,7 +49,8 @@ run that made it.
      - serious
      - Every driver channel rests off while VCORE is absent (NOCORE). The sequencer is held in reset
        by CORE_RST until the bias runs and for a while after VCORE ramps.
-     - ``startup`` ramps VDD and VCORE in both orders with PD tied low
+     - ``startup`` ramps VDD and VCORE in both orders with PD tied low; the ``sequencer`` bench
+       comes back to ping-pong from every combination of the state flops
    * - D6
      - A bias enable behind the PD synchroniser lost up to 1.56 us of the start-up budget and needed
        CLK.

@@ -77,7 +77,7 @@ that is not met, with its reason.
 | bias_startup | at most 5 us | 3.22 us | run stopped | 2.90 us | pending (tool) | extracted half | startup |
 | half_offset (drawn half, 8 mismatch samples at tt) | at most 0.5 mV | 0.113 mV | | | met | extracted | half |
 | model_agreement | within 3 dB | model not built | | | pending | | model |
-| sequencer_bench, sequencer_reset | no failures, no unknown outputs | not built | | | pending | | sequencer |
+| sequencer_bench, sequencer_reset | no failures, no unknown outputs | model not built | | | pending | | sequencer |
 | flow_routing, flow_slack_slow, flow_slack_fast | no violations, no negative slack | not built | | | pending | | flow |
 | thd_1k (stretch) | -72 dB | model not built | | | stretch | | model |
 | noise (stretch) | 80 nV/rtHz | 50.6 nV/rtHz | 41.4 nV/rtHz | 55.8 nV/rtHz | stretch, met | extracted half | noise |
@@ -132,13 +132,14 @@ signoff/pending, which `make test` prints at the end.
 | `make layout` | the drawn half, build/layout/danpong_half.gds, and its picture doc/danpong_half.png |
 | `make test` | the own tests, `signoff run` on each configuration, then signoff/pending |
 | `make selftest` | the measurement code's tests only |
+| `make sequencer-bench` | the sequencer's testbench and reset test in Icarus, around the real-number model (model/danpong_model.sv) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
 | `make flow` | the sequencer placed and routed by the stock OpenROAD flow, its three figures and doc/danpong_sequencer_routed.png |
 | `make wakeup-ic` | wake-up with the offset capacitors starting at 0 V and at VDD, recorded in "Wake-up from charged offset capacitors" |
 | `make datasheet-plots RUN=... NAME=...` | the datasheet's curves from a sign-off run's folder (gnuplot), PLOTS="offset loop wakeup thd" picks some |
 | `make datasheet-table RUN=... NAME=...` | the datasheet's figure tables from the same run's values |
 
-The build needs ngspice, Yosys, Icarus Verilog, tclsh, Magic and the IHP SG13G2 kit under
+The build needs ngspice, Yosys, Icarus Verilog, OpenSTA, tclsh, Magic and the IHP SG13G2 kit under
 `$PDK_ROOT`; `make` stops with the name of whatever is missing. `.ci/run` installs the Debian
 packages it uses and calls `make test`.
 
@@ -178,5 +179,5 @@ the flow scripts, which are not part of `make tools`.
 | benches/ | one ngspice deck per bench |
 | scripts/ | sequencer synthesis and netlisting, bench post-processing, measurement code |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| tests/ | tests of the measurement code and their input files |
-| doc/ | datasheet with its generated tables and curves, design review table, design failures, recorded runs, the picture of the drawn half |
+| tests/ | tests of the measurement code and the model, their input files, the sequencer's testbench and reset test, the planted faults |
+| doc/ | datasheet with its generated tables and curves, the model, design review table, design failures, recorded runs, the picture of the drawn half |
