@@ -23,7 +23,9 @@ run that made it.
      - serious
      - Each half steers its tail current between the nMOS and pMOS pairs against VMID, in weak
        inversion, so the summed gm stays within about 15% over the input range.
-     - ``thd.thd_db`` at every corner; ``loop`` prints fu of both halves from 0.1 V to VDD - 0.1 V
+     - ``thd.thd_db`` at every corner; ``loop`` prints fu of both halves from 0.1 V to VDD - 0.1 V;
+       ``model.gm_spread_pct`` (project row ``gm_flatness``, 15%) from the model's block runs,
+       with the planted fault steering_tail_halved
    * - D2
      - A rest slot before and after zeroing left the incoming half open, so its held error stepped
        OUT by 4 to 9 mV at every handover.
@@ -209,7 +211,7 @@ review found, and each names the fix now in the circuit or bench and what covers
        steered-off capacitor, neither true of the circuit.
      - moderate
      - R1 and D10 now describe the circuit.
-     - this table
+     - this table, read against cells/danpong_output.spice and cells/danpong_steering.spice
    * - N9
      - fu varied by +-30 to 34 % over the common mode, peaking at VMID (54.2 and 52.5 degrees at
        tt and ff_hot) and dipping to 2.2 to 2.6 MHz at the rails. The loop deck printed the last
