@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 
 CONFIG := signoff/danpong.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := follow supply powerdown wakeup startup loop autozero output_loop noise thd offset
+BENCHES := follow supply powerdown wakeup startup loop autozero output_loop noise thd offset model sequencer flow
 TOOLS := ngspice yosys iverilog vvp sta tclsh magic signoff
 
 .PHONY: all tools sequencer sequencer-bench layout flow benches test selftest signoff pending crossings wakeup-ic datasheet-plots datasheet-table clean

@@ -531,3 +531,22 @@ fails if any log holds ODB-0383, or if the final netlist has another number of d
 than the synthesised one. The run after the fix kept all 11 delay cells and 7 buffers, connected every
 cell to VDD and VSS, and gave 0 violations with 0.294 ns of slack at the slow corner and
 0.124 ns at the fast one.
+
+Model's stage table short of the quiescent X at ff_hot
+------------------------------------------------------
+
+The first model run at ff_hot stopped with "the stage current does not cross zero with OUT =
+1.65 V": the output stage deck swept X from 0.5 V below to 0.4 V above mid-supply, and no point
+of that sweep at ff_hot gave zero current into OUT. The sweep now runs from 0.8 V below to
+0.5 V above. With it the model run at ff_hot of 2026-12-24 found the quiescent X at 1.243 V and
+agreed with the transistors' THD within 0.65 dB. The tt and ss_cold runs were not changed by
+the wider sweep beyond its cost (the stage deck holds 131 instead of 91 points of X).
+
+RTL flops unknown behind a level reset
+--------------------------------------
+
+The first model record had READY unknown from PD's fall onwards. Its testbench held PD and the
+core reset high from time zero, and the RTL's flops, which reset on the edge of an
+asynchronous reset in simulation, never saw one, so every flop stayed unknown. The gate netlist
+resets on the level, as the circuit does. Both testbenches now raise PD and the core reset
+after time zero.
