@@ -539,8 +539,8 @@ The first model run at ff_hot stopped with "the stage current does not cross zer
 1.65 V": the output stage deck swept X from 0.5 V below to 0.4 V above mid-supply, and no point
 of that sweep at ff_hot gave zero current into OUT. The sweep now runs from 0.8 V below to
 0.5 V above. With it the model run at ff_hot of 2026-12-24 found the quiescent X at 1.243 V and
-agreed with the transistors' THD within 0.65 dB. The tt and ss_cold runs were not changed by
-the wider sweep beyond its cost (the stage deck holds 131 instead of 91 points of X).
+agreed with the transistors' THD within 0.65 dB. The stage deck now holds 131 instead of 91
+points of X at each level of OUT.
 
 RTL flops unknown behind a level reset
 --------------------------------------
