@@ -204,24 +204,33 @@ they held before (Wake-up from charged offset capacitors).
 Results
 -------
 
-The figures come from the whole sign-off run of 2026-12-24 (``make test`` on a clean clone) at
-the three corners, with fixed-seed mismatch samples where a row asks for them. Min and max are
-taken over every corner and sample of a row, and typ is the value at tt without mismatch, so a
-row judged on mismatch samples alone has no typ. The netlist column is what the run's values
-file says. Note that signoff labels every figure of this configuration "schematic", although
-every bench of the whole circuit simulates the drawn half from its extracted netlist
-(capacitance only), with the bias, drivers and output stage as schematics. A row that is not on
-the project's pending list passed in that run, and a row on the list is marked as not met, with
-the best figure of its reason. The drawn half is also signed off on its own, with DRC, LVS and
-its own offset row, in its own configuration.
+The figures come from the release run of 2026-12-24 (``signoff run signoff/danpong.toml
+--release`` on the committed project, outside CI) at the three corners, with fixed-seed mismatch
+samples where a row asks for them. Min and max are taken over every corner and sample of a row,
+and typ is the value at tt without mismatch, so a row judged on mismatch samples alone has no
+typ. The netlist column is what the run's values file says. Note that signoff labels every
+figure of this configuration "schematic", although every bench of the whole circuit simulates
+the drawn half from its extracted netlist (capacitance only), with the bias, drivers and output
+stage as schematics. The logic's rows read "configured". A row that is not on the project's
+pending list passed in that run, and a row on the list is marked as not met, with the best
+figure of its reason. The drawn half is also signed off on its own, with DRC, LVS and its own
+offset row, in its own configuration, which passed in the same release run.
 
 .. include:: datasheet_table.rst
+
+The model bench compares the real-number model with the transistors on the 20 kHz record in
+each run (doc/model.rst). In the release run the two THDs were 0.72 dB apart at tt (-73.46 dB
+for the model, -72.73 dB for the transistors), 0.28 dB at ss_cold and 0.58 dB at ff_hot. The row
+``model_agreement`` judges tt alone.
 
 Stretch rows
 ------------
 
 Stretch rows are printed and gate nothing. ``thd_1k`` asks for -72 dB at 1 kHz with a VDD - 0.2 V
-peak-to-peak input, from the real-number model, which is not built yet, so it was not run.
+peak-to-peak input. The real-number model gives it, with its parameters from the block runs of
+the same corner: -98.1 dB at tt, -96.7 dB at ss_cold and -100.8 dB at ff_hot in the release run.
+At 1 kHz the follower's lag is twenty times smaller than at 20 kHz, so the gm variation over the
+input range matters far less.
 
 ``noise`` is an estimate. ngspice has no periodic noise analysis, and its devices are silent in a
 transient, so the input-referred density at 10 kHz comes from ``.noise`` with the switches held
@@ -232,8 +241,8 @@ amplifier's density to be higher than the figure in the stretch table.
 Rows not met
 ------------
 
-No row has been shown out of reach yet, so every row below stands on the pending list and blocks
-a release.
+No row has been shown out of reach, so every row below stands on the pending list, and the
+release run ended with SIGNOFF FAIL for the whole circuit.
 
 Some transient runs stop with "timestep too small", with ngspice's Newton solution not a number.
 ngspice retries a failed step from the failed iterate, which the kit's OSDI models evaluate, so
@@ -270,15 +279,6 @@ that start with "tool".
      - after a step from near a rail, a pair that the rail collapsed stored no correction for its
        own offset, so the first 2.5 us phase at the new level carries it (Design failures, First
        phase after a step off a rail)
-   * - ``model_agreement``, ``thd_1k``
-     -
-     - the real-number model is not built
-   * - ``sequencer_bench``, ``sequencer_reset``
-     -
-     - the sequencer's self-checking bench and its reset test in Icarus are not built
-   * - ``flow_routing``, ``flow_slack_slow``, ``flow_slack_fast``
-     -
-     - the sequencer's OpenROAD flow script is not built
 
 For an ADC user the first-phase offset matters most. From the second phase after any input step,
 2.5 us later, the offset is back among the settled figures of the ``offset`` row. Two designs
@@ -288,7 +288,14 @@ Curves
 ------
 
 The curves are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.tcl``) from the
-records that the benches write in a sign-off run's folder. Each title names the run.
+records that the benches write in a sign-off run's folder, here the release run of 2026-12-24.
+Each title names the run.
+
+.. figure:: datasheet_thd.png
+
+   THD at 20 kHz against input level, from the real-number model at tt. The level of the row
+   ``thd`` is VDD - 0.4 V (2.9 V peak-to-peak), where the transistors gave -72.7 dB and the
+   model -73.46 dB in the same run.
 
 .. figure:: datasheet_offset.png
 
@@ -299,9 +306,8 @@ records that the benches write in a sign-off run's folder. Each title names the 
 .. figure:: datasheet_loop.png
 
    Loop gain and phase of the follower with the switches static, at the common mode and half
-   that give the worst phase margin, from a ``signoff sim`` run of the loop bench at tt on
-   2026-12-24. Its printed figures are those of the whole run. Both halves are the same
-   extracted cell, so without mismatch half A and half B give the same curve.
+   that give the worst phase margin at each corner. Both halves are the same extracted cell, so
+   without mismatch half A and half B give the same curve.
 
 .. figure:: datasheet_wakeup.png
 
@@ -314,24 +320,21 @@ records that the benches write in a sign-off run's folder. Each title names the 
    The drawn half, both transconductors with their switches, offset capacitors and gm steering.
    Both halves of the macro are this cell.
 
-The curve of THD against input level, from the model bench's record, is not drawn yet, because
-the model bench does not exist. The plot script stops on any missing record rather than draw an
-empty plot.
+.. figure:: danpong_sequencer_routed.png
+
+   The sequencer placed and routed by the stock OpenROAD flow, 140 by 140 um.
 
 What was not run
 ----------------
 
-- The real-number model, the model bench and with them ``model_agreement``, ``thd_1k`` and the
-  THD curve.
-- The sequencer's self-checking bench, its reset test and its OpenROAD flow.
-- The planted faults of the model, of a second circuit and of the logic.
 - The power-down runs at tt and ss_cold and the start-up run at ss_cold, which stop as described
   above.
-- The loop bench at ss_cold and ff_hot since it writes its Bode record. The loop curve comes
-  from the run at tt alone.
 - ``make crossings`` on the current circuit. The last crossings run predates the switch dummies
   and the loop bench's 100 Ohm holds (Crossings).
+- Noise of the running, switching amplifier (see Stretch rows).
+- The model at other than mid-supply for its zeroing-loop and handover-charge figures, and the
+  model with mismatch: its pair offsets are zero in the model bench.
 
 The thd and offset runs take longer than the 5 CPU-minute budget of a bench run, and the whole
-CI run took 46 minutes on 8 cores against 30 (Design failures, Record benches over the run-time
-budget). Both stay on the pending list.
+CI run takes longer than 30 minutes on 8 cores (Design failures, Record benches over the
+run-time budget). Both stay on the pending list.

@@ -53,64 +53,83 @@ cells/danpong.spice.
 
 ## Results
 
-Figures from the whole `signoff run` of 2026-12-24 on this circuit (`make test` on a clean clone,
-every bench at every corner, run "whole run of 2026-12-24" in the notes), with the drawn half
-extracted (capacitance only) in every bench of the whole circuit and the bias, drivers and output
-stage as schematics. Mismatch figures are the worst of the row's fixed-seed samples. The design
-failure notes (doc/failures.rst) give the cause of each miss, and signoff/pending lists every row
-that is not met, with its reason.
+The full table, with min, typ and max of every row over the corners and mismatch samples, the
+stretch rows, the rows not met and the curves, is in the datasheet, doc/datasheet.rst. The
+figures below are from the release run of 2026-12-24 (`signoff run --release` on each
+configuration, outside CI), with the drawn half extracted (capacitance only) in every bench of
+the whole circuit and the bias, drivers and output stage as schematics. Mismatch figures are the
+worst of the row's fixed-seed samples. The design failure notes (doc/failures.rst) give the cause
+of each miss, and signoff/pending lists every row that is not met, with its reason.
 
-| row | limit | tt | ss_cold | ff_hot | state | netlist | bench |
-|---|---|---|---|---|---|---|---|
-| function_typical, function | at most 5 mV | 3.29 mV | 2.41 mV | 4.62 mV | met | extracted half | follow |
-| function_typical_handovers, function_handovers | at least 4 | 4 | 4 | 4 | met | extracted half | follow |
-| thd | at most -60 dB | -72.7 dB | -71.0 dB | -77.4 dB | met | extracted half | thd |
-| thd_mismatch | at most -60 dB | -71.9 dB worst of 5 | | | met | extracted half | thd |
-| offset (8 mismatch samples a corner) | at most 0.5 mV | 0.082 mV | 0.064 mV | 0.099 mV | met | extracted half | offset |
-| phase_margin | at least 55 deg | 62.8 deg | 69.3 deg | 59.3 deg | met | extracted half | loop |
-| unity_gain | at least 3 MHz | 4.06 MHz | 4.68 MHz | 3.63 MHz | met | extracted half | loop |
-| quiescent_current | at most 700 uA | 325 uA | | | met | extracted half | supply |
-| powerdown_current | at most 2 uA | run stopped | run stopped | 0.95 uA | pending (tool) | extracted half | powerdown |
-| wakeup | at most 20 us | 9.68 us | 10.16 us | 11.26 us | met | extracted half | wakeup |
-| autozero_stability | at least 55 deg | 90.8 deg | 91.8 deg | 91.3 deg | met | schematic transconductors | autozero |
-| output_stage_loop | at most 0.9 | 0.53 | 0.53 | 0.54 | met | schematic | output_loop |
-| bias_startup | at most 5 us | 3.22 us | run stopped | 2.90 us | pending (tool) | extracted half | startup |
-| half_offset (drawn half, 8 mismatch samples at tt) | at most 0.5 mV | 0.113 mV | | | met | extracted | half |
-| model_agreement | within 3 dB | model not built | | | pending | | model |
-| sequencer_bench, sequencer_reset | no failures, no unknown outputs | model not built | | | pending | | sequencer |
-| flow_routing, flow_slack_slow, flow_slack_fast | no violations, no negative slack | not built | | | pending | | flow |
-| thd_1k (stretch) | -72 dB | model not built | | | stretch | | model |
-| noise (stretch) | 80 nV/rtHz | 50.6 nV/rtHz | 41.4 nV/rtHz | 55.8 nV/rtHz | stretch, met | extracted half | noise |
+The last lines of that release run were:
 
-The project's own rows, from the design review:
+```
+SIGNOFF FAIL danpong (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS danpong_half: 6 passed; not applicable: lef, rebuilt, goals
+```
+
+The whole circuit fails at release because six rows stand open on the pending list, those
+marked pending in the tables below. Its three planted faults were caught, and so was the drawn
+half's layout fault.
+
+| row | limit | tt | ss_cold | ff_hot | state | source |
+|---|---|---|---|---|---|---|
+| function | at most 5 mV | 3.29 mV | 2.41 mV | 4.62 mV | met | follow, extracted half |
+| thd | at most -60 dB | -72.7 dB | -71.0 dB | -77.4 dB | met | thd, extracted half |
+| thd_mismatch (5 samples at tt) | at most -60 dB | -71.9 dB | | | met | thd, extracted half |
+| offset (8 samples a corner) | at most 0.5 mV | 0.082 mV | 0.064 mV | 0.099 mV | met | offset, extracted half |
+| phase_margin | at least 55 deg | 62.8 deg | 69.3 deg | 59.3 deg | met | loop, extracted half |
+| unity_gain | at least 3 MHz | 4.06 MHz | 4.68 MHz | 3.63 MHz | met | loop, extracted half |
+| quiescent_current | at most 700 uA | 325 uA | | | met | supply, extracted half |
+| wakeup | at most 20 us | 9.68 us | 10.16 us | 11.26 us | met | wakeup, extracted half |
+| autozero_stability | at least 55 deg | 90.8 deg | 91.8 deg | 91.3 deg | met | autozero |
+| output_stage_loop | at most 0.9 | 0.53 | 0.53 | 0.54 | met | output_loop |
+| half_offset (drawn half, 8 samples) | at most 0.5 mV | 0.113 mV | | | met | half, extracted |
+| model_agreement | within 3 dB | 0.72 dB | | | met | model |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met | sequencer, Icarus |
+| flow_routing, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.294 ns, 0.124 ns | | | met | flow, OpenROAD |
+| thd_1k (stretch) | -72 dB | -98.1 dB | -96.7 dB | -100.8 dB | stretch, met | model |
+| noise (stretch, .noise estimate) | 80 nV/rtHz | 50.6 | 41.4 | 55.8 | stretch, met | noise, extracted half |
+| powerdown_current | at most 2 uA | run stopped | run stopped | 0.95 uA | pending (tool) | powerdown |
+| bias_startup | at most 5 us | 3.22 us | run stopped | 2.90 us | pending (tool) | startup |
+
+The project's own rows, from the design review and the plan:
 
 | row | limit | tt | ss_cold | ff_hot | state | bench |
 |---|---|---|---|---|---|---|
-| nonoverlap_min | at least 1 ns | 4.21 ns | 4.76 ns | 3.65 ns | met | follow |
+| nonoverlap_min | at least 1 ns | 4.20 ns | 4.76 ns | 3.65 ns | met | follow |
 | nonoverlap_max | at most 10 ns | 4.33 ns | 5.06 ns | 3.74 ns | met | follow |
+| gm_flatness | at most 15% | 11.3% | 13.6% | 11.2% | met | model |
 | powerdown_out_leakage | at most 1 uA | run stopped | run stopped | 14 nA | pending (tool) | powerdown |
-| wakeup_out_idle | at most 1 uA | 23.5 uA as PD falls | 23.2 uA | 16.5 uA | pending | wakeup |
 | startup_ready_held | at most 0.1 of VCORE | 1.4e-6 | run stopped | 4.7e-6 | pending (tool) | startup |
-| offset_first_phase (8 mismatch samples at tt) | at most 0.5 mV | 1.80 mV | | | pending | offset |
+| wakeup_out_idle | at most 1 uA | 23.5 uA | 23.2 uA | 16.5 uA | pending | wakeup |
+| offset_first_phase (8 samples at tt) | at most 0.5 mV | 1.80 mV | | | pending | offset |
 
 "Run stopped" is a transient run that ended with "timestep too small", its Newton solution not a
 number: the powerdown runs at tt and ss_cold in the supply ramp, and the startup run at ss_cold in
 all three ramps. ngspice retries a step that failed to converge from the failed Newton iterate,
 which the kit's OSDI models evaluate, so one iterate that is not a number stops the run at every
 step size; a scratch deck shows it (Design failures, Runs stopped by a NaN iterate). Which
-runs stop moves with any change of the circuit: the day before, the supply run at tt and the
-startup run at tt stopped and the powerdown runs completed (0.29 uA at tt, 0.24 uA at ss_cold).
-These rows are listed with reasons that start with "tool:". As a stand-in, the startup deck at
-ss_cold with the KLU solver settles in 3.57 us for both supply orders. The loop bench holds the
-signal half's offset capacitors through 100 Ohm, with which every point solves at every corner
-(Design failures, Loop points lost at ss_cold). The follow figure compares OUT with the INP pin,
-which the switches kick by up to 2.3 mV for about a nanosecond at each handover. The thd and
-offset runs take longer than the 5 CPU-minute budget of a bench run (597 s and 411 to 451 s at
-tt in the whole run of 2026-12-24), which stays listed. The whole CI run took 46 minutes on 8 cores
-against the 30 that the project allows, most of it in these records, and is listed too.
+runs stop moves with any change of the circuit. These rows are listed with reasons that start
+with "tool:". As a stand-in, the startup deck at ss_cold with the KLU solver settles in 3.57 us
+for both supply orders, and the powerdown runs of 2026-12-23 gave 0.29 uA at tt and 0.24 uA at
+ss_cold. The follow figure compares OUT with the INP pin, which the switches kick by up to
+2.3 mV for about a nanosecond at each handover. The thd and offset runs take longer than the
+5 CPU-minute budget of a bench run (449 s and 343 to 366 s of analysis at tt in the release run),
+and the whole CI run takes longer than the 30 minutes that the project allows; both are listed.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges, outside CI; doc/crossings.rst holds what it printed.
+
+## Real-number model and the sequencer's benches
+
+model/danpong_model.sv models the whole follower in real numbers, on the sequencer's own RTL
+(doc/model.rst gives its equations). The bench `model` takes its parameters from block runs at
+the corner it runs at, simulates the thd bench's 20 kHz record on transistors in the same run,
+and prints the difference of the two THDs, the model's THD at 1 kHz and the spread of each
+half's gm. tests/sequencer/ holds the sequencer's self-checking testbench around the model and
+its reset test, which starts every flop unknown; both run in Icarus through the bench
+`sequencer` (`make sequencer-bench`).
 
 ## Sign-off
 
@@ -131,7 +150,7 @@ signoff/pending, which `make test` prints at the end.
 | `make` | builds the sequencer netlists and the drawn half, runs every bench at typical and prints every row's state |
 | `make layout` | the drawn half, build/layout/danpong_half.gds, and its picture doc/danpong_half.png |
 | `make test` | the own tests, `signoff run` on each configuration, then signoff/pending |
-| `make selftest` | the measurement code's tests only |
+| `make selftest` | the tests of the measurement code and of the model's equations |
 | `make sequencer-bench` | the sequencer's testbench and reset test in Icarus, around the real-number model (model/danpong_model.sv) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, recorded in doc/crossings.rst |
 | `make flow` | the sequencer placed and routed by the stock OpenROAD flow, its three figures and doc/danpong_sequencer_routed.png |
