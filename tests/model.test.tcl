@@ -6,19 +6,11 @@ set model_dir [file join $here .. build model_tests]
 file mkdir $model_dir
 set model_root [file normalize [file join $here ..]]
 
-set pair_gm 100e-6
-set secondary_gm -20e-6
-set offset_capacitance 5e-12
-
-proc linear_parameters {path overrides} {
-    parameters::linear_model $path $overrides
-}
-
 # mean of OUT - INP over a window, at 5 ns steps
 proc follower_error {name overrides settings start stop} {
     upvar #0 model_dir model_dir model_simulation simulation
     set path [file join $model_dir $name.par]
-    linear_parameters $path $overrides
+    parameters::linear_model $path $overrides
     set here_before [pwd]
     cd $model_dir
     try {
