@@ -143,9 +143,8 @@ proc plot_thd {} {
     set lines [split [string trim [read $handle]] \n]
     close $handle
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "vpp_v" || [llength $names] < 2
-        || [llength [lsearch -all -inline -not -regexp [lrange $names 1 end] {^thd_\w*db$}]] > 0} {
-        fail "$path: the header must be vpp_v and THD columns named thd_..._db, found '[lindex $lines 0]'"
+    if {$names ne {vpp_v thd_20k_db}} {
+        fail "$path: the header must be 'vpp_v thd_20k_db', found '[lindex $lines 0]'"
     }
     set rows {}
     set number 1
@@ -172,10 +171,7 @@ proc plot_thd {} {
     lappend script "set xlabel \"input (V peak-to-peak)\"" "set ylabel \"THD (dB)\""
     lappend script "set key bottom right" "set offsets 0, 0, 3, 0"
     set curves [list "-60 with lines dt 2 lc rgb \"#888888\" title \"-60 dB, limit of row thd\""]
-    for {set index 1} {$index < [llength $names]} {incr index} {
-        set colour [lindex {"#1f4e9c" "#c0392b" "#2a8c3a" "#7d3c98" "#b9770e"} [expr {($index - 1) % 5}]]
-        lappend curves "[quote $data] using 1:[expr {$index + 1}] with linespoints pt 7 ps 0.6 lw 1.5 lc rgb \"$colour\" title [quote "model, [string map {thd_ {} _db {} _ { }} [lindex $names $index]]"]"
-    }
+    lappend curves "[quote $data] using 1:2 with linespoints pt 7 ps 0.6 lw 1.5 lc rgb \"#1f4e9c\" title \"model, 20 kHz\""
     lappend script "plot [join $curves {, }]"
     return $script
 }
