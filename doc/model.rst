@@ -90,9 +90,11 @@ VDD - 0.2 V peak-to-peak. It also writes thd_levels.txt, the model's THD at 20 k
 input level, for the datasheet, and prints gm_spread_pct, the larger of the two halves'
 spread of summed gm over 0.1 V to VDD - 0.1 V, as (max - min) / (max + min).
 
-The model run at tt on 2026-12-24 gave -73.47 dB against the transistors' -72.75 dB (0.72 dB
-apart) and -98.1 dB at 1 kHz. In that run the THD at 20 kHz moved by 2e-4 dB between 1 ns
-and 5 ns steps, so the 1 kHz record and the level sweep take 5 ns.
+In the release run of 2026-12-24 the model gave -73.46 dB against the transistors' -72.73 dB at
+tt (0.72 dB apart), -71.26 against -70.98 dB at ss_cold and -78.00 against -77.42 dB at ff_hot,
+and -98.1, -96.7 and -100.8 dB at 1 kHz. On the parameters of the first model run at tt on
+2026-12-24, the model's 20 kHz THD moved by 2e-4 dB between 1 ns, 2 ns and 5 ns steps, so the
+1 kHz record and the level sweep take 5 ns.
 
 What the model leaves out: the zero of the Miller network (Rz), the OTAs' own poles, noise,
 the pairs' current beyond ±20 mV of difference (the table is held at its edges, so large

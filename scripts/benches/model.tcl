@@ -112,7 +112,7 @@ parameters::write_model $path [dict create \
 
 # model records
 set simulation [parameters::compile_model $root]
-# The 20 kHz THD moved by 2e-4 dB from 1 ns steps to 5 ns (model run at tt on
+# The 20 kHz THD moved by 2e-4 dB from 1 ns steps to 5 ns (first model run at tt on
 # 2026-12-24), so the longer records take 5 ns.
 set model_thd [parameters::model_thd $simulation $path record_20k \
     20e3 [expr {($vdd - 0.4) / 2.0}] $vdd 1.0]
