@@ -106,17 +106,12 @@ The project's own rows, from the design review and the plan:
 | offset_first_phase (8 samples at tt) | at most 0.5 mV | 1.80 mV | | | pending | offset |
 
 "Run stopped" is a transient run that ended with "timestep too small", its Newton solution not a
-number: the powerdown runs at tt and ss_cold in the supply ramp, and the startup run at ss_cold in
-all three ramps. ngspice retries a step that failed to converge from the failed Newton iterate,
-which the kit's OSDI models evaluate, so one iterate that is not a number stops the run at every
-step size; a scratch deck shows it (Design failures, Runs stopped by a NaN iterate). Which
-runs stop moves with any change of the circuit. These rows are listed with reasons that start
-with "tool:". As a stand-in, the startup deck at ss_cold with the KLU solver settles in 3.57 us
-for both supply orders, and the powerdown runs of 2026-12-23 gave 0.29 uA at tt and 0.24 uA at
-ss_cold. The follow figure compares OUT with the INP pin, which the switches kick by up to
-2.3 mV for about a nanosecond at each handover. The thd and offset runs take longer than the
-5 CPU-minute budget of a bench run (449 s and 343 to 366 s of analysis at tt in the release run),
-and the whole CI run takes longer than the 30 minutes that the project allows; both are listed.
+number, because ngspice 45 retries a failed step from a Newton iterate that is not a number
+(Design failures, Runs stopped by a NaN iterate). The datasheet's section "Rows not met" gives
+each open row's best figure and stand-in. The thd and offset runs take longer than the
+5 CPU-minute budget of a bench run (449 s and 343 to 366 s of analysis at tt in the release
+run), and the whole CI run took 65 minutes on 8 cores on 2026-12-24 against the 30 that the
+project allows; both are listed.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges, outside CI; doc/crossings.rst holds what it printed.
