@@ -47,7 +47,7 @@ The top-level subcircuit is ``danpong INP INN OUT IREF CLK PD READY VDD VCORE VS
    * - IREF
      - input
      - VDD
-     - 2 uA reference current, sunk by the macro
+     - 2 uA reference current, sunk by the macro, in power-down too
    * - CLK
      - input
      - VCORE
@@ -146,7 +146,11 @@ The figures below are taken at three corners, which span the operating condition
      - 85 C
 
 VDD may come up before VCORE. Every driver channel rests off while VCORE is absent, and the bias
-holds the sequencer in reset until it runs, so PD may be tied low.
+holds the sequencer in reset until it runs, so PD may be tied low. Nothing in the macro watches
+VDD, though, and the bias runs well below 3.0 V: with PD tied low and a slow VDD ramp, READY can
+rise before VDD is in range. The row ``startup_ready_held`` holds READY low only for the 1 us
+supply ramps of its bench. Where READY is to mean a follower within this specification, hold
+PD high until VDD has reached 3.0 V.
 
 Device voltage limits
 ~~~~~~~~~~~~~~~~~~~~~
@@ -211,9 +215,13 @@ resistor, so that the pin sees a source with finite output resistance and real c
 it would on chip.
 
 Two effects of the switching reach the pins and are worth knowing when the ADC's sampling is
-timed. The input switches kick INP by up to 2.3 mV for about a nanosecond at each handover with
-the 1 kOhm source. OUT moves by about 0.1 mV at each handover (Design failures, Handover kick at
-the output), every 2.5 us.
+timed. With the input at mid-supply, the input switches kick INP for about a nanosecond at each
+handover with the 1 kOhm source; the row ``function``, which compares OUT with the pin and so
+reads mostly this kick, gives 3.11 mV at tt, 2.38 mV at ss_cold and 4.38 mV at ff_hot (release
+run of 2026-12-25). With the input at mid-supply, OUT moves by about 0.1 mV at each handover
+(Design failures, Handover kick at the output), every 2.5 us. Both kicks grow toward either
+rail, where one device of each CMOS input switch is off and its channel charge is not
+cancelled; the project has not measured them there.
 
 Operation
 ---------
@@ -225,12 +233,16 @@ overlap. The project rows ``nonoverlap_min`` and ``nonoverlap_max`` hold the gap
 gates between 1 and 10 ns.
 
 PD high resets the sequencer, opens every switch, turns the bias off, disables the output stage
-and shorts the offset capacitors. When PD falls, the bias starts at once, the sequencer
-synchronises PD, waits, zeroes both halves together for 2.5 us and then releases the output with
-half A in the signal path and asserts READY. In the wakeup runs READY rose 9.35 us after PD fell
-at tt, 9.98 us at ss_cold and 8.73 us at ff_hot, and OUT settled within 0.5 mV after that
-(row ``wakeup``). The capacitors are shorted in power-down, so a wake-up does not depend on what
-they held before (Wake-up from charged offset capacitors).
+and shorts the offset capacitors. It does not cut IREF: the reference sink becomes a diode on
+the pin (XMref with its cascode shorted by XMbypass, in danpong_bias), so the macro still sinks
+the whole reference current in power-down. The row ``powerdown_current`` counts VDD and VCORE
+only, so IREF is not in its figure; switch the reference source off to save it. When PD falls,
+the bias starts at once, the sequencer synchronises PD, waits, zeroes both halves together for
+2.5 us and then releases the output with half A in the signal path and asserts READY. In the
+wakeup runs OUT stayed within 0.5 mV of its final value from 9.66 us after PD fell at tt, 10.16
+us at ss_cold and 11.26 us at ff_hot (row ``wakeup``, release run of 2026-12-25). The capacitors
+are shorted in power-down, so a wake-up does not depend on what they held before (Wake-up from
+charged offset capacitors).
 
 Results
 -------

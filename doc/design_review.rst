@@ -314,3 +314,9 @@ are what that review found.
        XMdet_ref4 was replaced by a resistor pull-up. The datasheet gives the supply current
        with OUT near each rail and the device voltage limits.
      - the rails bench (supply current at seven levels) and reading the cells
+   * - P8
+     - The datasheet understated the input kick, hid that IREF is sunk in power-down, and let
+       READY seem to watch VDD.
+     - minor
+     - Kick from the function row, mid-supply only; IREF and slow-ramp READY stated.
+     - reading the datasheet

@@ -42,7 +42,7 @@ phases to complementary VDD gates and rests off while VCORE is absent.
 |---|---|---|---|
 | INP, INN | input | VDD | inputs, 0 to VDD |
 | OUT | output | VDD | output, high-impedance in power-down |
-| IREF | input | VDD | 2 uA reference current, sunk by the macro |
+| IREF | input | VDD | 2 uA reference current, sunk by the macro, in power-down too (not in the power-down current figure) |
 | CLK | input | VCORE | 1.6 MHz clock |
 | PD | input | VCORE | power-down, high is off, asynchronous |
 | READY | output | VCORE | high once the output is released |
