@@ -320,3 +320,9 @@ are what that review found.
      - minor
      - Kick from the function row, mid-supply only; IREF and slow-ramp READY stated.
      - reading the datasheet
+   * - P9
+     - Slow MOS at 85 C: 0.1 V from either rail the output devices went into triode under the
+       load, and the loop fell under 3 MHz.
+     - serious
+     - Output devices twice as wide.
+     - ``unity_gain_slow_hot`` (loop bench, ss_cold at 85 C)
