@@ -3,8 +3,12 @@ danpong offset: follower residual offset of each half over the common-mode range
 .include ../cells/danpong_core.spice
 .include sequencer_clocked.spice
 
-* PD falls at 5 us, once CORE_RST has let go at every corner, so the phases run on
-* the same schedule everywhere: READY at 13.85 us, handovers every 2.5 us from there
+* PD falls at 5.2 us, after the power-on delay has run out at every corner. The bias cell
+* then holds CORE_RST until VBN is up, 100 ns at tt and 150 ns at ss_cold, which falls
+* between the clock's rising edges at 5.10 and 5.73 us, so the reset synchroniser takes the
+* release on the 5.73 us edge and the phases run on the same schedule everywhere: READY at
+* 13.85 us, handovers every 2.5 us from there. With PD at 5.0 us the release came within
+* 2 ns of the 5.10 us edge (Design failures, Release of CORE_RST on a clock edge).
 VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
 * reference current through a kit mirror on its own supply, which limits the pin as a real source does
@@ -19,7 +23,7 @@ RSET gref vneg {(vdd-1.2+10)/2u}
 XMREFD gref gref viref viref sg13_hv_pmos w=4u l=8u
 XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 
-VPD pd_src 0 pwl(0 0 1u {vcore} 5u {vcore} 5.001u 0)
+VPD pd_src 0 pwl(0 0 1u {vcore} 5.2u {vcore} 5.201u 0)
 RPD pd_src pd 100
 
 * VMID of this run, sampled at 12 us and held, so the levels near the steering
@@ -69,11 +73,12 @@ VMIDL mid 0 pwl(0 0 1u {vdd/2})
 * Steps of at most 5 ns across the supply ramp and the wake-up, where a longer step across an
 * edge of weakly powered logic lets Newton run away to a NaN iterate that no shorter step
 * recovers from (Design failures, Runs stopped by a NaN iterate). The pulses drive nothing
-* and only set a breakpoint every 12.5 ns, after each of which the steps start at a tenth of
-* the gap and double.
-VPACER pace_ramp 0 pulse(0 1 0 12.5n 12.5n 12.5n 50n 24)
+* and only set a breakpoint every 10 ns, after each of which the steps start at a tenth of the
+* gap and double, so that none passes 5 ns. A breakpoint every 12.5 ns let steps reach 6.4 ns
+* (Design failures, Steps past the cap of the wake-up window).
+VPACER pace_ramp 0 pulse(0 1 0 10n 10n 10n 40n 30)
 RPACER pace_ramp 0 1k
-VPACEW pace_wake 0 pulse(0 1 4.9u 12.5n 12.5n 12.5n 50n 192)
+VPACEW pace_wake 0 pulse(0 1 4.9u 10n 10n 10n 40n 240)
 RPACEW pace_wake 0 1k
 * Four breakpoints 1 ns apart from 0.46 ns before each later handover's clock edge, which
 * restart the step small as the owner bit enters the phase gates. Without them the thd run at

@@ -3,7 +3,8 @@ danpong thd: follower with a 20 kHz input of VDD - 0.4 V peak-to-peak at mid-sup
 .include ../cells/danpong_core.spice
 .include sequencer_clocked.spice
 
-* supplies ramp in 1 us with PD high, PD falls at 5 us, once CORE_RST has let go, as in the offset bench
+* supplies ramp in 1 us with PD high, PD falls at 5.2 us, so that the bias lets CORE_RST go
+* between two clock edges, as in the offset bench
 VDD vdd 0 pwl(0 0 1u {vdd})
 VCORE vcore 0 pwl(0 0 1u {vcore})
 * reference current through a kit mirror on its own supply, which limits the pin as a real source does
@@ -22,7 +23,7 @@ XMREFO iref gref viref viref sg13_hv_pmos w=4u l=8u
 VIN vin 0 sin({vdd/2} {(vdd-0.4)/2} 20k 14.5u)
 RIN vin inp 1k
 
-VPD pd_src 0 pwl(0 0 1u {vcore} 5u {vcore} 5.001u 0)
+VPD pd_src 0 pwl(0 0 1u {vcore} 5.2u {vcore} 5.201u 0)
 RPD pd_src pd 100
 
 XDUT inp out out iref ph1 ph2 ph3 ph4 rel en core_rst vdd vcore 0 danpong_core
@@ -40,11 +41,12 @@ VMIDL mid 0 pwl(0 0 1u {vdd/2})
 * Steps of at most 5 ns across the supply ramp and the wake-up, where a longer step across an
 * edge of weakly powered logic lets Newton run away to a NaN iterate that no shorter step
 * recovers from (Design failures, Runs stopped by a NaN iterate). The pulses drive nothing
-* and only set a breakpoint every 12.5 ns, after each of which the steps start at a tenth of
-* the gap and double.
-VPACER pace_ramp 0 pulse(0 1 0 12.5n 12.5n 12.5n 50n 24)
+* and only set a breakpoint every 10 ns, after each of which the steps start at a tenth of the
+* gap and double, so that none passes 5 ns. A breakpoint every 12.5 ns let steps reach 6.4 ns
+* (Design failures, Steps past the cap of the wake-up window).
+VPACER pace_ramp 0 pulse(0 1 0 10n 10n 10n 40n 30)
 RPACER pace_ramp 0 1k
-VPACEW pace_wake 0 pulse(0 1 4.9u 12.5n 12.5n 12.5n 50n 192)
+VPACEW pace_wake 0 pulse(0 1 4.9u 10n 10n 10n 40n 240)
 RPACEW pace_wake 0 1k
 * Four breakpoints 1 ns apart from 0.46 ns before each later handover's clock edge, which
 * restart the step small as the owner bit enters the phase gates. Without them a 1.3 ns step

@@ -818,3 +818,50 @@ ss_cold (0.41 uA) and ff_hot (1.16 uA), OUT pin leakage at most 14 nA (runs ``po
 2026-12-25). The two new layout rows first failed DRC on metal3 spacing (M3.b), because the
 switch drive spines sat off the 0.7 um lane grid that the spine placement checks, and they are
 now placed on it.
+
+Unity gain below 3 MHz near the rails with slow MOS hot
+-------------------------------------------------------
+
+With slow MOS at 3.0 V and 85 C (ss_cold moved to 85 C), the loop bench gave 2.91 MHz at
+VDD - 0.1 V and 2.99 MHz at 0.1 V, against 3 MHz, and 3.59 MHz 0.2 V from either rail
+(``signoff sim`` loop, 2026-12-25). The three corners run slow MOS cold only, so no row had
+seen it. The gm bench at the same corner gave a flat 135 uS from 0.1 to 0.3 V and 132.5 uS from
+2.7 to 2.9 V, so the input stage, whose steering hands the whole tail to the surviving pair,
+does not make the last step. The output stage does: a copy of the loop deck that reads OUT / X
+gave a gain of 15 at 1 kHz 0.2 V from VDD and 3.4 at 0.1 V, and 14 and 3.7 at the bottom rail.
+There XMPO sources 140 uA into the 10 kOhm load with 0.1 V across it and is in triode with slow
+MOS hot, and the Miller loop keeps only A2 / (1 + A2) of gm / Cc.
+
+Fix: XMPO and XMNO twice as wide, twenty times their mirror devices instead of ten. The stage
+gain 0.1 V from VDD rose to 4.8, the loop to 3.19 MHz at that corner (3.16 MHz at 3.6 V), and the
+phase margin rose at every corner, as the larger idle current lifts the output pole: 67.7 deg at
+ff_hot against 58.2 deg, 65.6 deg at ff_hot with VDD = 3.0 V against 55.1 deg. The quiescent
+current rose from 320 to 487 uA at tt against 700 uA. One and a half times as wide gave
+3.10 MHz, and 3.07 MHz at 3.6 V (``signoff sim`` loop and supply runs of each width,
+2026-12-25).
+
+Steps past the cap of the wake-up window
+----------------------------------------
+
+The thd and offset decks set a breakpoint every 12.5 ns over the supply ramp and the wake-up,
+and their comments said that no step there passed 5 ns. After each breakpoint the steps double
+from a tenth of the gap, so they reached 6.4 ns. With the wider output stage, mismatch sample 4
+of thd at ss_cold stopped at 6.69 us, while the bias came up after PD fell: an LD_PRELOAD trace of
+every model evaluation showed one Newton attempt of a 6.4 ns step diverge from the fold and
+secondary-tail nodes of half B's nMOS transconductor, which were slewing 0.3 V/ns, until a
+device of half A returned NaN. Every shorter retry started from that iterate.
+Fix: a breakpoint every 10 ns in both windows, so no step passes 5 ns. The sample then ran to
+the end (``signoff sim`` thd at ss_cold, 2026-12-25).
+
+Release of CORE_RST on a clock edge
+-----------------------------------
+
+The offset and thd decks let PD fall at 5.0 us and took it that the phases then run on one
+schedule. The bias cell holds CORE_RST after PD falls until VBN is up, 100 ns at tt and 150 ns
+at ss_cold, and the clock rises 100.5 ns after PD falls. At tt CORE_RST let go within 2 ns of
+that edge, and mismatch sample 7 with the wider output stage let go 1.7 ns before it, so the
+synchroniser took it one clock early, READY rose at 13.23 us instead of 13.85 us, and the offset
+post script found a level that half A never carried settled (``signoff sim`` offset at tt,
+2026-12-25). The circuit was right, a clock earlier; the deck's schedule was not.
+Fix: PD falls at 5.2 us in both decks, so CORE_RST lets go 375 ns or more before the next clock
+edge at tt and ss_cold, and READY rises at 13.85 us as before.
