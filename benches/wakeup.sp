@@ -39,6 +39,18 @@ EMID mid 0 vdd 0 0.5
 * VCORE detector near VDD = 0.8 V (timestep too small), where 1 ns steps pass with every node
 * inside its rails and Gear passes (Design failures, Runs stopped by a NaN iterate)
 .option method=gear
+
+* Steps of at most 5 ns across the supply ramp and the wake-up up to READY, where a longer step
+* across an edge of weakly powered logic or a node of the halves slewing as the bias starts lets
+* Newton run away to a NaN iterate that no shorter step recovers from (Design failures, Runs
+* stopped by a NaN iterate). The pulses drive nothing and only set a breakpoint every 10 ns,
+* after each of which the steps start at a tenth of the gap and double, so that none passes
+* 5 ns. Without them the steps reached 6.5 ns as the halves' tails slewed 0.1 V/ns at ss_cold,
+* and the run stopped at 3.63 us (Design failures, Steps past the cap of the wake-up window).
+VPACER pace_ramp 0 pulse(0 1 0 10n 10n 10n 40n 30)
+RPACER pace_ramp 0 1k
+VPACEW pace_wake 0 pulse(0 1 1.9u 10n 10n 10n 40n 290)
+RPACEW pace_wake 0 1k
 .tran 10n 30u uic
 .save v(inp) v(out) v(ready) v(pd) i(vsense) v(vdd)
 

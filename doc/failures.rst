@@ -850,8 +850,12 @@ of thd at ss_cold stopped at 6.69 us, while the bias came up after PD fell: an L
 every model evaluation showed one Newton attempt of a 6.4 ns step diverge from the fold and
 secondary-tail nodes of half B's nMOS transconductor, which were slewing 0.3 V/ns, until a
 device of half A returned NaN. Every shorter retry started from that iterate.
-Fix: a breakpoint every 10 ns in both windows, so no step passes 5 ns. The sample then ran to
-the end (``signoff sim`` thd at ss_cold, 2026-12-25).
+The wakeup deck had no breakpoints at all and steps up to its 10 ns limit; in the release run of
+2026-12-25 it stopped at 3.63 us at ss_cold, 160 ns after CORE_RST let go, on a 6.5 ns step as
+the halves' tails slewed 0.1 V/ns (the same trace found half A's devices returning NaN first).
+Fix: a breakpoint every 10 ns over the ramp and the wake-up in all three decks, so no step
+passes 5 ns. Both runs then went to the end (``signoff sim`` thd and wakeup at ss_cold,
+2026-12-25); it costs about 5% of the thd run's analysis time.
 
 Release of CORE_RST on a clock edge
 -----------------------------------
