@@ -135,6 +135,12 @@ a spike as PD falls, -23 uA at tt and ss_cold and -17 uA at ff_hot, which carrie
 same spike was -24 uA at tt before the fix, in a copy of the wakeup deck on the old half, so it was
 hidden behind the joint-zeroing kick. The row stays open.
 
+With the output devices twice as wide (Unity gain below 3 MHz near the rails with slow MOS hot)
+the spike as PD falls grew from 4.9 to 6.9 uA at tt and from 5.0 to 6.9 uA at ss_cold, as it
+reaches OUT through their overlap capacitance, so the row reads 6.9 uA at both. Its worst, 7.39
+uA at ff_hot, where the joint-zeroing kick is larger, did not move (``signoff sim`` wakeup of
+either width at each corner, with the same deck, 2026-12-25).
+
 Long-channel pull-up in the VCORE detector
 ------------------------------------------
 
