@@ -217,8 +217,8 @@ it would on chip.
 Two effects of the switching reach the pins and are worth knowing when the ADC's sampling is
 timed. With the input at mid-supply, the input switches kick INP for about a nanosecond at each
 handover with the 1 kOhm source; the row ``function``, which compares OUT with the pin and so
-reads mostly this kick, gives 3.11 mV at tt, 2.38 mV at ss_cold and 4.38 mV at ff_hot (release
-run of 2026-12-25). With the input at mid-supply, OUT moves by about 0.1 mV at each handover
+reads mostly this kick, gives 3.11 mV at tt, 2.38 mV at ss_cold and 4.38 mV at ff_hot (second
+release run of 2026-12-25). With the input at mid-supply, OUT moves by about 0.1 mV at each handover
 (Design failures, Handover kick at the output), every 2.5 us. Both kicks grow toward either
 rail, where one device of each CMOS input switch is off and its channel charge is not
 cancelled; the project has not measured them there.
@@ -239,15 +239,15 @@ the whole reference current in power-down. The row ``powerdown_current`` counts 
 only, so IREF is not in its figure; switch the reference source off to save it. When PD falls,
 the bias starts at once, the sequencer synchronises PD, waits, zeroes both halves together for
 2.5 us and then releases the output with half A in the signal path and asserts READY. In the
-wakeup runs OUT stayed within 0.5 mV of its final value from 9.66 us after PD fell at tt, 10.16
-us at ss_cold and 11.26 us at ff_hot (row ``wakeup``, release run of 2026-12-25). The capacitors
+wakeup runs OUT stayed within 0.5 mV of its final value from 9.68 us after PD fell at tt, 10.18
+us at ss_cold and 11.25 us at ff_hot (row ``wakeup``, second release run of 2026-12-25). The capacitors
 are shorted in power-down, so a wake-up does not depend on what they held before (Wake-up from
 charged offset capacitors).
 
 Results
 -------
 
-The figures come from the release run of 2026-12-25 (``signoff run signoff/danpong.toml
+The figures come from the second release run of 2026-12-25 (``signoff run signoff/danpong.toml
 --release`` on the committed project, outside CI) at the three corners, with fixed-seed mismatch
 samples where a row asks for them. Min and max are taken over every corner and sample of a row,
 and typ is the value at tt without mismatch, so a row judged on mismatch samples alone has no
@@ -262,8 +262,8 @@ offset row, in its own configuration, which passed in the same release run.
 .. include:: datasheet_table.rst
 
 The model bench compares the real-number model with the transistors on the 20 kHz record in
-each run (doc/model.rst). In the release run the two THDs were 0.87 dB apart at tt (-73.53 dB
-for the model, -72.65 dB for the transistors), 0.39 dB at ss_cold and 0.83 dB at ff_hot. The row
+each run (doc/model.rst). In the release run the two THDs were 0.94 dB apart at tt (-73.70 dB
+for the model, -72.77 dB for the transistors), 0.42 dB at ss_cold and 0.98 dB at ff_hot. The row
 ``model_agreement`` judges tt alone.
 
 Supply current near the rails
@@ -271,7 +271,8 @@ Supply current near the rails
 
 The quiescent row is taken with the input at mid-supply. With OUT near a rail the supply current
 changes, and the table gives it for the follower with its 10 kOhm and 50 pF load to mid-supply,
-from the rails bench run at tt on 2026-12-25 (``signoff sim signoff/danpong.toml rails --corner tt``, no mismatch).
+from the rails bench run at tt on 2026-12-25 with the widened output stage (``signoff sim
+signoff/danpong.toml rails --corner tt``, no mismatch).
 Each level is held for 3.5 us and averaged over its last phase, and the current is the sum from
 VDD and VCORE. The sequencer's state flops and clock gate run in Icarus in this bench, as in
 the supply bench, so their VCORE current is left out. On transistors they draw 0.35 uA at tt
@@ -283,32 +284,32 @@ the supply bench, so their VCORE current is left out. On transistors they draw 0
    * - Input and OUT
      - Supply current (uA)
    * - 0.1 V
-     - 285.2
+     - 426.9
    * - 0.2 V
-     - 291.0
+     - 437.5
    * - 0.5 V
-     - 300.9
+     - 450.5
    * - VMID of the bias cell (1.46 V at tt)
-     - 309.9
+     - 471.3
    * - VDD - 0.5 V
-     - 424.7
+     - 614.8
    * - VDD - 0.2 V
-     - 441.5
+     - 637.8
    * - VDD - 0.1 V
-     - 438.7
+     - 631.7
 
 Near the top rail the output stage sources the load current from VDD, 155 uA at VDD - 0.1 V, and
 that is most of the rise. Near the bottom rail it sinks the load current into VSS, so that current
-does not appear in the supply at all. Without the load current the macro itself draws about
-285 uA at either rail, 25 uA less than at VMID. The follower error stayed within 0.2 mV at every
-level.
+does not appear in the supply at all. Without the load current the macro itself draws 427 uA
+at the bottom rail and about 477 uA at the top, against 471 uA at VMID. The follower error stayed
+within 0.15 mV at every level.
 
 Stretch rows
 ------------
 
 Stretch rows are printed and gate nothing. ``thd_1k`` asks for -72 dB at 1 kHz with a VDD - 0.2 V
 peak-to-peak input. The real-number model gives it, with its parameters from the block runs of
-the same corner: -98.1 dB at tt, -96.8 dB at ss_cold and -100.9 dB at ff_hot in the release run.
+the same corner: -98.4 dB at tt, -96.9 dB at ss_cold and -101.3 dB at ff_hot in the release run.
 At 1 kHz the follower's lag is twenty times smaller than at 20 kHz, so the gm variation over the
 input range matters far less.
 
@@ -332,11 +333,12 @@ specification and of the project has a figure at every corner it names and meets
      - Best figure
      - Why it is not met
    * - ``wakeup_out_idle``
-     - 5.2 uA at ss_cold, 6.2 uA at tt and 7.4 uA at ff_hot, against 1 uA
-     - a spike of under 1 fC on OUT as PD falls, and a kick at the start of the joint zeroing
-       (Design failures, Cc kicked the idle output at wake-up)
+     - 6.9 uA at tt and ss_cold and 7.4 uA at ff_hot, against 1 uA
+     - a spike of under 1 fC on OUT as PD falls, which passes the output devices' overlap
+       capacitance, and a kick at the start of the joint zeroing (Design failures, Cc kicked the
+       idle output at wake-up)
    * - ``offset_first_phase``
-     - 0.61 to 1.55 mV over the eight samples at tt, against 0.5 mV
+     - 0.61 to 1.58 mV over the eight samples at tt, against 0.5 mV
      - after a step from near a rail, a pair that the rail collapsed stored no correction for its
        own offset, so the first 2.5 us phase at the new level carries it (Design failures, First
        phase after a step off a rail)
@@ -358,14 +360,15 @@ Curves
 ------
 
 The curves are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.tcl``) from the
-records that the benches write in a sign-off run's folder, here the release run of 2026-12-25.
+records that the benches write in a sign-off run's folder, here the second release run of
+2026-12-25.
 Each title names the run.
 
 .. figure:: datasheet_thd.png
 
    THD at 20 kHz against input level, from the real-number model at tt. The level of the row
-   ``thd`` is VDD - 0.4 V (2.9 V peak-to-peak), where the transistors gave -72.65 dB and the
-   model -73.53 dB in the same run.
+   ``thd`` is VDD - 0.4 V (2.9 V peak-to-peak), where the transistors gave -72.77 dB and the
+   model -73.70 dB in the same run.
 
 .. figure:: datasheet_offset.png
 

@@ -55,8 +55,8 @@ cells/danpong.spice.
 
 The full table, with min, typ and max of every row over the corners and mismatch samples, the
 stretch rows, the rows not met and the curves, is in the datasheet, doc/datasheet.rst. The
-figures below are from the release run of 2026-12-25 (`signoff run --release` on each
-configuration, outside CI), with the drawn half extracted (capacitance only) in every bench of
+figures below are from the second release run of 2026-12-25 (`signoff run --release` on each
+configuration, outside CI, after the output stage was widened), with the drawn half extracted (capacitance only) in every bench of
 the whole circuit and the bias, drivers and output stage as schematics. Mismatch figures are the
 worst of the row's fixed-seed samples. The design failure notes (doc/failures.rst) give the cause
 of each miss, and signoff/pending lists every row that is not met, with its reason.
@@ -69,28 +69,28 @@ SIGNOFF PASS danpong_half: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
 The whole circuit fails at release because two of its rows stand open on the pending list,
-those marked pending in the tables below; 28 of its 30 items passed. Its five planted faults
+those marked pending in the tables below; 29 of its 31 items passed. Its five planted faults
 were caught, and so was the drawn half's layout fault.
 
 | row | limit | tt | ss_cold | ff_hot | state | source |
 |---|---|---|---|---|---|---|
 | function | at most 5 mV | 3.11 mV | 2.38 mV | 4.38 mV | met | follow, extracted half |
-| thd | at most -60 dB | -72.7 dB | -71.0 dB | -77.2 dB | met | thd, extracted half |
-| thd_mismatch (5 samples at tt) | at most -60 dB | -72.4 dB | | | met | thd, extracted half |
-| offset (8 samples a corner) | at most 0.5 mV | 0.104 mV | 0.112 mV | 0.105 mV | met | offset, extracted half |
-| phase_margin | at least 55 deg | 61.4 deg | 67.5 deg | 58.2 deg | met | loop, extracted half |
-| unity_gain | at least 3 MHz | 4.05 MHz | 4.67 MHz | 3.61 MHz | met | loop, extracted half |
-| quiescent_current | at most 700 uA | 320 uA | | | met | supply, extracted half |
-| powerdown_current | at most 2 uA | 0.48 uA | 0.41 uA | 1.16 uA | met | powerdown, extracted half |
-| wakeup | at most 20 us | 9.66 us | 10.16 us | 11.26 us | met | wakeup, extracted half |
+| thd | at most -60 dB | -72.8 dB | -71.1 dB | -77.4 dB | met | thd, extracted half |
+| thd_mismatch (5 samples at tt) | at most -60 dB | -72.5 dB | | | met | thd, extracted half |
+| offset (8 samples a corner) | at most 0.5 mV | 0.104 mV | 0.113 mV | 0.106 mV | met | offset, extracted half |
+| phase_margin | at least 55 deg | 72.8 deg | 79.3 deg | 67.7 deg | met | loop, extracted half |
+| unity_gain | at least 3 MHz | 4.40 MHz | 5.06 MHz | 3.99 MHz | met | loop, extracted half |
+| quiescent_current | at most 700 uA | 487 uA | | | met | supply, extracted half |
+| powerdown_current | at most 2 uA | 0.48 uA | 0.41 uA | 1.17 uA | met | powerdown, extracted half |
+| wakeup | at most 20 us | 9.68 us | 10.18 us | 11.25 us | met | wakeup, extracted half |
 | autozero_stability | at least 55 deg | 89.9 deg | 90.0 deg | 89.9 deg | met | autozero |
 | output_stage_loop | at most 0.9 | 0.53 | 0.53 | 0.54 | met | output_loop |
 | bias_startup | at most 5 us | 3.08 us | 3.51 us | 2.75 us | met | startup, extracted half |
 | half_offset (drawn half, 8 samples) | at most 0.5 mV | 0.122 mV | | | met | half, extracted |
-| model_agreement | within 3 dB | 0.87 dB | | | met | model |
+| model_agreement | within 3 dB | 0.94 dB | | | met | model |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0, 0 | | | met | sequencer, Icarus |
 | flow_routing, flow_slack_slow, flow_slack_fast | 0, at least 0 ns | 0, 0.294 ns, 0.124 ns | | | met | flow, OpenROAD |
-| thd_1k (stretch) | -72 dB | -98.1 dB | -96.8 dB | -100.9 dB | stretch, met | model |
+| thd_1k (stretch) | -72 dB | -98.4 dB | -96.9 dB | -101.3 dB | stretch, met | model |
 | noise (stretch, .noise estimate) | 80 nV/rtHz | 50.7 | 41.6 | 55.9 | stretch, met | noise, extracted half |
 
 The project's own rows, from the design review and the plan:
@@ -100,22 +100,23 @@ The project's own rows, from the design review and the plan:
 | nonoverlap_min | at least 1 ns | 4.20 ns | 4.76 ns | 3.65 ns | met | follow |
 | nonoverlap_max | at most 10 ns | 4.33 ns | 5.06 ns | 3.74 ns | met | follow |
 | gm_flatness | at most 15% | 11.4% | 13.3% | 11.3% | met | gm |
-| powerdown_out_leakage | at most 1 uA | 0.5 nA | 0.3 nA | 13.7 nA | met | powerdown |
+| powerdown_out_leakage | at most 1 uA | 0.6 nA | 0.3 nA | 26.9 nA | met | powerdown |
 | pd_op_converged | the power-down operating point converges | yes | yes | yes | met | powerdown |
 | bias_copy_error | at most 2% | 0.12% | 0.10% | 0.19% | met | supply |
 | startup_ready_held | at most 0.1 of VCORE | 1.4e-6 | 1.9e-6 | 4.7e-6 | met | startup |
-| dwell_first_phase (drawn half, each rail) | at most 0.5 mV | 0.298 mV | 0.286 mV | 0.043 mV | met | dwell |
-| wakeup_out_idle | at most 1 uA | 6.2 uA | 5.2 uA | 7.4 uA | pending | wakeup |
-| offset_first_phase (8 samples at tt) | at most 0.5 mV | 1.55 mV | | | pending | offset |
+| dwell_first_phase (drawn half, each rail) | at most 0.5 mV | 0.265 mV | 0.257 mV | 0.090 mV | met | dwell |
+| unity_gain_slow_hot (ss MOS, 3.0 V, 85 C) | at least 3 MHz | | 3.19 MHz | | met | loop, extracted half |
+| wakeup_out_idle | at most 1 uA | 6.9 uA | 6.9 uA | 7.4 uA | pending | wakeup |
+| offset_first_phase (8 samples at tt) | at most 0.5 mV | 1.58 mV | | | pending | offset |
 
 Every row now has a figure at every corner it names. The startup, powerdown and supply runs,
 which stopped with "timestep too small" before, were traced to the model evaluation that ran
 away, and their decks now step finely across exactly those edges (Design failures, Stops at the
-release of CORE_RST and at clock edges). The release run took 32 minutes on 8 cores for the
-whole circuit and 3 for the drawn half, and 208.6 CPU-minutes of analysis, against the 30
-minutes and 200 CPU-minutes that the project allows, and CI on a clean clone took 38 minutes
-and 219.1 CPU-minutes (2026-12-25); both are listed, with the model bench's 376 s at tt against
-the 5 CPU-minute budget of a bench run.
+release of CORE_RST and at clock edges). The second release run of 2026-12-25 took 50 minutes
+on 8 cores for the whole circuit and 3 for the drawn half, and 278.9 CPU-minutes of analysis,
+against the 30 minutes and 200 CPU-minutes that the project allows (the first of the day, before
+the output stage was widened and the decks' step caps made true, 32 minutes and 208.6); both are
+listed, with the model bench's 579 s at tt against the 5 CPU-minute budget of a bench run.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges, outside CI; doc/crossings.rst holds what it printed.
