@@ -26,7 +26,12 @@ RIN vin inp 1k
 * clock 1.6 MHz and power-down through 100 Ohm, 1 ns edges
 VCLK clk_src 0 pulse(0 {vcore} 100n 1n 1n 311.5n 625n)
 RCLK clk_src clk 100
-VPD pd_src 0 pwl(0 0 1u {vcore} 1.5u {vcore} 1.501u 0)
+* PD falls at 5.2 us, after the power-on delay has let CORE_RST go at every corner, and the
+* bias then lets it go between two clock edges, as in the offset bench. With PD falling at
+* 1.5 us the power-on release came with the clock running, and at the crossing ff_hot_3v0 a
+* 10 ns step across it ran Newton away from a phase gate (Design failures, Steps past the cap
+* of the wake-up window).
+VPD pd_src 0 pwl(0 0 1u {vcore} 5.2u {vcore} 5.201u 0)
 RPD pd_src pd 100
 
 * the state flops run in Icarus, the phase gates and delay chain stay transistors
@@ -42,7 +47,18 @@ VMIDL mid 0 pwl(0 0 1u {vdd/2})
 * VCORE detector near VDD = 0.8 V (timestep too small), where 1 ns steps pass with every node
 * inside its rails and Gear passes (Design failures, Runs stopped by a NaN iterate)
 .option method=gear
-.tran 10n 25u uic
+
+* Steps of at most 5 ns across the supply ramp and the wake-up, where a longer step across an
+* edge of weakly powered logic or a node of the halves slewing as the bias starts lets Newton
+* run away to a NaN iterate that no shorter step recovers from (Design failures, Runs stopped
+* by a NaN iterate). The pulses drive nothing and only set a breakpoint every 10 ns, after
+* each of which the steps start at a tenth of the gap and double, so that none passes 5 ns.
+VPACER pace_ramp 0 pulse(0 1 0 10n 10n 10n 40n 30)
+RPACER pace_ramp 0 1k
+VPACEW pace_wake 0 pulse(0 1 4.9u 10n 10n 10n 40n 240)
+RPACEW pace_wake 0 1k
+* READY at 13.85 us, and two cycles from the first handover 1 us after it
+.tran 10n 26.5u uic
 .save v(inp) v(out) v(ready) v(vdd) v(xdut.ph1h) v(xdut.ph1hb) v(xdut.ph2h) v(xdut.ph2hb)
 + v(xdut.ph3h) v(xdut.ph3hb) v(xdut.ph4h) v(xdut.ph4hb)
 

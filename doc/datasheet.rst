@@ -350,11 +350,14 @@ dwell case on the half alone but stopped or slowed the whole circuit's benches, 
 the circuit (Design failures, Collapse masks kept out of the whole circuit).
 
 The list also holds what is not a row of the specification: the start-up run at the crossing
-ss_cold_3v6, which stops outside the deck's breakpoint windows, the unity-gain frequency at the
-crossing ff_hot_wcs (2.994 MHz against 3 MHz), a glitch of CORE_RST after power-down release at
-ff_hot, the run time of CI (32 minutes on 8 cores for the whole circuit against 30) and of the
-whole sign-off (208.6 CPU-minutes against 200), and the model bench's 376 s of analysis at tt
-against the 5 CPU-minute budget of a bench run.
+ss_cold_bcs, which stops (Crossings), a glitch of CORE_RST after power-down release at ff_hot,
+the run time of the sign-off (50 minutes on 8 cores for the whole circuit against 30, and 278.9
+CPU-minutes against 200, in the second release run of 2026-12-25), and the model bench's 579 s
+of analysis at tt against the 5 CPU-minute budget of a bench run. The loop holds 3 MHz and 55
+deg at every crossing (3.29 MHz at ff_hot_wcs, 65.6 deg at ff_hot_3v0). doc/crossings.rst was
+written before the follow deck let PD fall at 5.2 us, and shows its run at ff_hot_3v0 stopping;
+after the change it ran through there, 2.53 mV against the function row's 5 mV (``signoff sim`` of follow
+at ff_hot_3v0, 2026-12-25).
 
 Curves
 ------
@@ -400,7 +403,7 @@ Each title names the run.
 What was not run
 ----------------
 
-- The start-up run at the crossing ss_cold_3v6, which stops as described above (Crossings).
+- The start-up run at the crossing ss_cold_bcs, which stops as described above (Crossings).
 - Noise of the running, switching amplifier (see Stretch rows).
 - The model at other than mid-supply for its zeroing-loop and handover-charge figures, and the
   model with mismatch: its pair offsets are zero in the model bench.

@@ -863,6 +863,17 @@ Fix: a breakpoint every 10 ns over the ramp and the wake-up in all three decks, 
 passes 5 ns. Both runs then went to the end (``signoff sim`` thd and wakeup at ss_cold,
 2026-12-25); it costs about 5% of the thd run's analysis time.
 
+The follow deck let PD fall at 1.5 us, so the power-on release of CORE_RST came with the clock
+running and only the 10 ns step limit. At the crossing ff_hot_3v0 (make crossings of 2026-12-25,
+after the output stage was widened) it stopped at 2.34 us, where CORE_RST let go: the trace found
+one Newton attempt run away from a phase gate of the sequencer and the REL driver, until the
+output stage's XMoffp1 returned NaN. Fix: PD falls at 5.2 us as in the offset and thd decks,
+after the power-on release, with the same 10 ns breakpoints over the ramp and the wake-up, and
+the record runs to 26.5 us for two cycles after READY at 13.85 us. The function row kept its figures at tt,
+ss_cold and ff_hot (3.11, 2.38 and 4.38 mV), and ff_hot_3v0 ran through with 2.53 mV, but each
+run took about 350 s of analysis on a loaded machine against about 100 s before (``signoff sim``
+of follow, 2026-12-25).
+
 Release of CORE_RST on a clock edge
 -----------------------------------
 
