@@ -7,15 +7,15 @@ XM1 P1 X TAIL VSS sg13_hv_nmos w=120u l=0.5u ng=12
 XM2 P2 VMID TAIL VSS sg13_hv_nmos w=120u l=0.5u ng=12
 XMT TAIL VBN VSS VSS sg13_hv_nmos w=24u l=4u ng=2
 
-* pMOS branch loads and 10x source device
-XMP1 P1 P1 VDD VDD sg13_hv_pmos w=48u l=0.4u ng=8  $ a tenth of XMPO, matching XMP2
+* pMOS branch loads and 20x source device
+XMP1 P1 P1 VDD VDD sg13_hv_pmos w=48u l=0.4u ng=8  $ a twentieth of XMPO, matching XMP2
 XMP2 P2 P2 VDD VDD sg13_hv_pmos w=48u l=0.4u ng=8
-XMPO OUT P2 VDD VDD sg13_hv_pmos w=480u l=0.4u ng=80  $ 0.25 uA a square at 300 uA; sources 140 uA 0.1 V from VDD in triode with slow MOS at 85 C, stage gain 3.4 there
+XMPO OUT P2 VDD VDD sg13_hv_pmos w=960u l=0.4u ng=160  $ sources 140 uA 0.1 V from VDD in triode with slow MOS at 85 C, stage gain about 5 there; at half the width 3.4, and the loop fell below 3 MHz
 
-* X-side current folded down to the 10x sink device
+* X-side current folded down to the 20x sink device
 XMP1C N1 P1 VDD VDD sg13_hv_pmos w=42u l=0.4u ng=7
-XMN1 N1 N1 VSS VSS sg13_hv_nmos w=42u l=0.7u ng=6  $ a tenth of XMNO
-XMNO OUT N1 VSS VSS sg13_hv_nmos w=420u l=0.7u ng=60  $ l = 0.7 um: at 0.5 um the drain-induced shift doubled its idle current at the top rail
+XMN1 N1 N1 VSS VSS sg13_hv_nmos w=42u l=0.7u ng=6  $ a twentieth of XMNO
+XMNO OUT N1 VSS VSS sg13_hv_nmos w=840u l=0.7u ng=120  $ width as XMPO, for the bottom rail; l = 0.7 um: at 0.5 um the drain-induced shift doubled its idle current at the top rail
 
 * adaptive bias: A = (1/8)(4) = 0.5 times |I1 - I2| into the tail
 XMP2C N2 P2 VDD VDD sg13_hv_pmos w=6u l=0.4u
@@ -41,9 +41,9 @@ XMTOFF TAIL ENH VDD VDD sg13_hv_pmos w=0.5u l=0.4u
 XMZTOFF ZT ENH VDD VDD sg13_hv_pmos w=0.5u l=0.4u
 
 * output devices off unless ENH and RELH
-XMOFFP1 P2 ENH VDD VDD sg13_hv_pmos w=4u l=0.4u
+XMOFFP1 P2 ENH VDD VDD sg13_hv_pmos w=1u l=0.4u  $ small: its channel charge as ENH rises lifts P2, and XMPO's overlap puts it on OUT; XMOFFP2 holds P2 until release
 XMOFFP2 P2 RELH VDD VDD sg13_hv_pmos w=4u l=0.4u
-XMOFFN1 N1 ENHB VSS VSS sg13_hv_nmos w=4u l=0.45u
+XMOFFN1 N1 ENHB VSS VSS sg13_hv_nmos w=1u l=0.45u  $ small, as XMOFFP1
 XMOFFN2 N1 RELHB VSS VSS sg13_hv_nmos w=4u l=0.45u
 
 * X tied to OUT until release

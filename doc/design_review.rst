@@ -324,5 +324,6 @@ are what that review found.
      - Slow MOS at 85 C: 0.1 V from either rail the output devices went into triode under the
        load, and the loop fell under 3 MHz.
      - serious
-     - Output devices twice as wide.
+     - Output devices twice as wide; ENH hold devices on their gates 1 um, so PD's edge does
+       not kick OUT.
      - ``unity_gain_slow_hot`` (loop bench, ss_cold at 85 C)

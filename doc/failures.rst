@@ -136,10 +136,12 @@ same spike was -24 uA at tt before the fix, in a copy of the wakeup deck on the 
 hidden behind the joint-zeroing kick. The row stays open.
 
 With the output devices twice as wide (Unity gain below 3 MHz near the rails with slow MOS hot)
-the spike as PD falls grew from 4.9 to 6.9 uA at tt and from 5.0 to 6.9 uA at ss_cold, as it
-reaches OUT through their overlap capacitance, so the row reads 6.9 uA at both. Its worst, 7.39
-uA at ff_hot, where the joint-zeroing kick is larger, did not move (``signoff sim`` wakeup of
-either width at each corner, with the same deck, 2026-12-25).
+the spike as PD falls grew from 4.9 to 6.9 uA at tt and from 5.0 to 6.9 uA at ss_cold, and the
+row read 6.9 uA at both (``signoff sim`` wakeup of either width at each corner, 2026-12-25).
+The spike was the channel charge of XMOFFP1 and XMOFFN1, which ENH turns off, on the output
+devices' gates, carried to OUT by their overlap. With those two 1 um wide it is 1.9 uA at each
+corner, and the row is the joint-zeroing kick everywhere: 6.20, 5.26 and 7.41 uA at tt, ss_cold
+and ff_hot (``signoff sim`` wakeup, 2026-12-26).
 
 Long-channel pull-up in the VCORE detector
 ------------------------------------------
@@ -838,13 +840,39 @@ gave a gain of 15 at 1 kHz 0.2 V from VDD and 3.4 at 0.1 V, and 14 and 3.7 at th
 There XMPO sources 140 uA into the 10 kOhm load with 0.1 V across it and is in triode with slow
 MOS hot, and the Miller loop keeps only A2 / (1 + A2) of gm / Cc.
 
-Fix: XMPO and XMNO twice as wide, twenty times their mirror devices instead of ten. The stage
-gain 0.1 V from VDD rose to 4.8, the loop to 3.19 MHz at that corner (3.16 MHz at 3.6 V), and the
-phase margin rose at every corner, as the larger idle current lifts the output pole: 67.7 deg at
-ff_hot against 58.2 deg, 65.6 deg at ff_hot with VDD = 3.0 V against 55.1 deg. The quiescent
-current rose from 320 to 487 uA at tt against 700 uA. One and a half times as wide gave
-3.10 MHz, and 3.07 MHz at 3.6 V (``signoff sim`` loop and supply runs of each width,
-2026-12-25).
+The repair was held to one condition: no listed miss may get worse by more than a tenth at any
+corner. On the circuit before, wakeup_out_idle read 6.22, 5.21 and 7.44 uA at tt, ss_cold and
+ff_hot, offset_first_phase 1.55 mV, and the loop 2.994 MHz at the crossing ff_hot_wcs.
+
+First attempt: XMPO and XMNO twice as wide, twenty times their mirror devices instead of ten.
+The loop read 3.19 MHz at the slow-hot corner (3.16 MHz at 3.6 V), the phase margin rose at every
+corner as the larger idle current lifts the output pole (67.7 deg at ff_hot against 58.2 deg),
+and the quiescent current rose from 320 to 487 uA at tt against 700 uA. But wakeup_out_idle read
+6.93, 6.93 and 7.39 uA at tt, ss_cold and ff_hot (second release run of 2026-12-25), 11 % and
+33 % over the circuit before at tt and ss_cold. Failed.
+
+Second attempt: one and a half times as wide. The loop read 3.10 MHz (3.07 MHz at 3.6 V,
+``signoff sim`` loop, 2026-12-25), and wakeup_out_idle 6.19, 6.16 and 7.41 uA (``signoff sim``
+wakeup at each corner, 2026-12-26), 18 % over at ss_cold. Failed.
+
+Runs on the way, with the output devices as before: an adaptive gain of 0.75 instead of 0.5 gave
+2.976 MHz, mirror devices half as wide (20:1 at the same output devices) 2.982 MHz, and both
+3.001 MHz, at the slow-hot corner. Each lifted the points 0.2 V from the rail by as much as those
+0.1 V from it, so none raised the stage gain where it is lost; it is set by XMPO's width.
+
+Cause of the rise in wakeup_out_idle, from copies of the wakeup run at ss_cold with the phases
+and the output stage's nodes saved: on the circuit before, the largest OUT current was the kick
+at the start of the joint zeroing (5.21 uA at 9.48 us), with the spike as PD falls just under it
+(5.02 uA). When PD falls, ENH rises by 3 V in 0.7 ns, and XMOFFP1 and XMOFFN1, 4 um wide, put
+their channel charge on the output devices' gates: P2 rose by 12 mV and N1 fell by 6 mV, and the
+output devices' overlap carried it to OUT. At 1.5 times the width that spike was 6.16 uA; with
+XMOFFP1 and XMOFFN1 1 um wide it was 1.57 uA, and without them 1.26 uA. Until release XMOFFP2
+and XMOFFN2 hold the gates, so the ENH devices need no strength.
+
+Third attempt, the fix: the output devices twice as wide, as in the first, with XMOFFP1 and
+XMOFFN1 1 um wide. The loop reads 3.19 MHz at the slow-hot corner, and wakeup_out_idle 6.20,
+5.26 and 7.41 uA at tt, ss_cold and ff_hot, all the joint-zeroing kick; the spike as PD falls is
+1.9 uA at each corner (``signoff sim`` loop and wakeup, 2026-12-26).
 
 Steps past the cap of the wake-up window
 ----------------------------------------
