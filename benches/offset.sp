@@ -86,6 +86,12 @@ RPACEW pace_wake 0 1k
 * benches over the run-time budget).
 VPACEH pace_handover 0 pulse(0 1 16.35u 1n 1n 1n 2.5u)
 RPACEH pace_handover 0 1k
+* A breakpoint every 1 ns from 5.25 to 5.45 us, across the bias cell's release of CORE_RST
+* (5.30 us at tt, 5.35 us at ss_cold), where the run gate of the phase logic switches in 50 ps.
+* With 5 ns steps, mismatch sample 3 at ss_cold stopped at 5.344 us: Newton ran the PH1
+* driver's level shifter to -99 V (Design failures, Stop at the release of CORE_RST in offset).
+VPACEL pace_release 0 pulse(0 1 5.25u 1n 1n 1n 4n 50)
+RPACEL pace_release 0 1k
 
 * Charge floor ten times the default: the local truncation error of the many small
 * nodes then sets no step shorter than the signal needs.
