@@ -94,13 +94,14 @@ wakeup-ic: sequencer
 	tclsh scripts/wakeup_ic.tcl
 
 # datasheet curves and figure tables from a sign-off run's folder, outside CI; the plots need
-# gnuplot, and PLOTS picks some of thd, offset, loop and wakeup
+# gnuplot, and PLOTS picks some of thd, offset, loop and wakeup; LATER lists FOLDER=ROW,ROW...
+# of later runs whose rows replace the run's in the table
 RUN ?= build/signoff/danpong
 datasheet-plots:
 	tclsh scripts/datasheet_plots.tcl $(RUN) "$(NAME)" $(PLOTS)
 
 datasheet-table:
-	tclsh scripts/datasheet_table.tcl $(RUN) "$(NAME)"
+	tclsh scripts/datasheet_table.tcl $(RUN) "$(NAME)" $(LATER)
 
 clean:
 	rm -rf build

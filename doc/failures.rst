@@ -914,3 +914,19 @@ post script found a level that half A never carried settled (``signoff sim`` off
 2026-12-25). The circuit was right, a clock earlier; the deck's schedule was not.
 Fix: PD falls at 5.2 us in both decks, so CORE_RST lets go 375 ns or more before the next clock
 edge at tt and ss_cold, and READY rises at 13.85 us as before.
+
+Stop at the release of CORE_RST in offset
+-----------------------------------------
+
+In the release run of 2026-12-26, after the ENH hold devices of the output stage were made
+1 um wide, mismatch sample 3 of offset at ss_cold stopped at 5.344 us (timestep too small),
+where CORE_RST starts to let go; the other 23 runs went through. The run repeats at the same
+instant in a copy of its folder. An LD_PRELOAD log of every model evaluation from 5.2 us (a
+debug aid kept outside the project) showed the first Newton iterate with a node outside +-20 V
+at 5.349 us: the PH1 driver's level shifter, with ls_a at -99 V and ls_b at 4.5 V, and the
+halves' switches on PH1H after it. The steps had doubled from the last 10 ns breakpoint to
+2.5 ns, and the next one crossed the release, where the run gate of the phase logic switches in
+50 ps. Fix: a breakpoint every 1 ns from 5.25 to 5.45 us in the offset deck, across the release
+at every corner (5.30 us at tt, 5.35 us at ss_cold). The copy then ran through to 6.5 us. The
+thd, follow and wakeup decks ran through the same release at every corner and sample in that
+release run and keep their 10 ns breakpoints there.

@@ -260,15 +260,33 @@ proc list_table {title header rows} {
 }
 
 # arguments
-if {[llength $argv] != 2} {
-    fail "usage: tclsh scripts/datasheet_table.tcl RUN NAME"
+if {[llength $argv] < 2} {
+    fail "usage: tclsh scripts/datasheet_table.tcl RUN NAME ?LATER ...?"
 }
-lassign $argv run name
+# Arguments: the run folder, the name of the runs for the tables' titles, then any later runs
+# as FOLDER=ROW,ROW...: each row named takes its figures from that folder alone.
+set run [lindex $argv 0]
+set name [lindex $argv 1]
+set later [lrange $argv 2 end]
 if {[string trim $name] eq ""} {
     fail "the run needs a name for the tables"
 }
 
 set values [read_values [file join $run spec values.csv]]
+foreach entry $later {
+    set cut [string last = $entry]
+    if {$cut < 1} {
+        fail "later run '$entry' is not FOLDER=ROW,ROW..."
+    }
+    set folder [string range $entry 0 [expr {$cut - 1}]]
+    set replaced [read_values [file join $folder spec values.csv]]
+    foreach row [split [string range $entry [expr {$cut + 1}] end] ,] {
+        if {![dict exists $replaced $row]} {
+            fail "$folder: its values file has no row $row"
+        }
+        dict set values $row [dict get $replaced $row]
+    }
+}
 set limits [spec_rows [file join $root signoff danpong.limits.toml]]
 set project [spec_rows [file join $root signoff danpong.toml]]
 set pending [read_pending [file join $root signoff pending]]

@@ -55,9 +55,13 @@ cells/danpong.spice.
 
 The full table, with min, typ and max of every row over the corners and mismatch samples, the
 stretch rows, the rows not met and the curves, is in the datasheet, doc/datasheet.rst. The
-figures below are from the second release run of 2026-12-25 (`signoff run --release` on each
-configuration, outside CI, after the output stage was widened), with the drawn half extracted (capacitance only) in every bench of
-the whole circuit and the bias, drivers and output stage as schematics. Mismatch figures are the
+figures below are from the release run of 2026-12-26 (`signoff run --release` on each
+configuration, outside CI), with the drawn half extracted (capacitance only) in every bench of
+the whole circuit and the bias, drivers and output stage as schematics. In that run one of the
+24 offset runs stopped (Design failures, Stop at the release of CORE_RST in offset); the offset
+deck was fixed, and the row offset comes from `signoff sim signoff/danpong.toml offset --corner
+tt,ss_cold,ff_hot` on the committed project of the same day (ss_cold sample 3 then ran through),
+every other row from the release run. Mismatch figures are the
 worst of the row's fixed-seed samples. The design failure notes (doc/failures.rst) give the cause
 of each miss, and signoff/pending lists every row that is not met, with its reason.
 
@@ -69,8 +73,9 @@ SIGNOFF PASS danpong_half: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
 The whole circuit fails at release because two of its rows stand open on the pending list,
-those marked pending in the tables below; 29 of its 31 items passed. Its five planted faults
-were caught, and so was the drawn half's layout fault.
+those marked pending in the tables below, and because the offset row had no figure at ss_cold
+sample 3 in that run; 28 of its 31 items passed. Its five planted faults were caught, and so
+was the drawn half's layout fault.
 
 | row | limit | tt | ss_cold | ff_hot | state | source |
 |---|---|---|---|---|---|---|
@@ -106,17 +111,17 @@ The project's own rows, from the design review and the plan:
 | startup_ready_held | at most 0.1 of VCORE | 1.4e-6 | 1.9e-6 | 4.7e-6 | met | startup |
 | dwell_first_phase (drawn half, each rail) | at most 0.5 mV | 0.265 mV | 0.257 mV | 0.090 mV | met | dwell |
 | unity_gain_slow_hot (ss MOS, 3.0 V, 85 C) | at least 3 MHz | | 3.19 MHz | | met | loop, extracted half |
-| wakeup_out_idle | at most 1 uA | 6.9 uA | 6.9 uA | 7.4 uA | pending | wakeup |
+| wakeup_out_idle | at most 1 uA | 6.2 uA | 5.3 uA | 7.4 uA | pending | wakeup |
 | offset_first_phase (8 samples at tt) | at most 0.5 mV | 1.58 mV | | | pending | offset |
 
 Every row now has a figure at every corner it names. The startup, powerdown and supply runs,
 which stopped with "timestep too small" before, were traced to the model evaluation that ran
 away, and their decks now step finely across exactly those edges (Design failures, Stops at the
-release of CORE_RST and at clock edges). The second release run of 2026-12-25 took 50 minutes
-on 8 cores for the whole circuit and 3 for the drawn half, and 278.9 CPU-minutes of analysis,
-against the 30 minutes and 200 CPU-minutes that the project allows (the first of the day, before
-the output stage was widened and the decks' step caps made true, 32 minutes and 208.6); both are
-listed, with the model bench's 579 s at tt against the 5 CPU-minute budget of a bench run.
+release of CORE_RST and at clock edges). The release run of 2026-12-26 took 90 minutes on 8
+cores for the whole circuit (59 for its rows, 31 for its planted faults, which shared the cores
+with other runs), and 424.2 CPU-minutes of analysis, against the 30 minutes and 200 CPU-minutes
+that the project allows (the second release run of 2026-12-25, 50 minutes and 278.9); both are
+listed, with the model bench's 774 s at tt against the 5 CPU-minute budget of a bench run.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
 ranges, outside CI; doc/crossings.rst holds what it printed.
