@@ -321,9 +321,7 @@ are what that review found.
      - Kick from the function row, mid-supply only; IREF and slow-ramp READY stated.
      - reading the datasheet
    * - P9
-     - Slow MOS at 85 C: 0.1 V from either rail the output devices went into triode under the
-       load, and the loop fell under 3 MHz.
+     - Slow MOS at 85 C: output devices in triode 0.1 V from the rails; loop under 3 MHz.
      - serious
-     - Output devices twice as wide; ENH hold devices on their gates 1 um, so PD's edge does
-       not kick OUT.
-     - ``unity_gain_slow_hot`` (loop bench, ss_cold at 85 C)
+     - Output devices twice as wide; their ENH hold devices 1 um.
+     - ``unity_gain_slow_hot`` (loop bench)
