@@ -329,8 +329,11 @@ Layout script slips
 Magic exits 0 after an error in a script, so a failed layout run left the old GDS in place; the
 script deletes the GDS first and ``make layout`` checks that a new one was written. Fractions
 written as 1/2 in the row tables were integer divisions in Tcl and placed nothing. The steering
-group's nMOS sat more than 20 um from a substrate tie (latch-up rule LU.b), and the 40 um
-keep-alive pMOS had its middle 20.8 um from its well ties (LU.a); both got ties. Magic's
+group's nMOS sat more than 20 um from a substrate tie (latch-up rule LU.b) and got a tie. The
+two 40 um keep-alive devices had their middles 20.8 um from the ties at their ends: the pMOS from
+its well ties (LU.a), and the nMOS from its substrate ties (LU.b), which the kit's KLayout deck
+does not flag, since it tests whole N+ regions and not each part. Each now has the next tie
+bent back over it. Magic's
 ``plot pnm`` gives a blank picture without a display, so the PNG is painted from a flattened CIF.
 
 Runs stopped by a NaN iterate

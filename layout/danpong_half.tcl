@@ -532,18 +532,18 @@ proc row {name type orient well align units y_floor} {
             lappend ::stubs [list $gate_channel $gx $end $gate]
         }
 
-        # A pMOS longer than the latch-up distance (LU.a, 20 um to a well tie) has its
-        # middle out of reach of the ties at its ends, so the next tie is bent back over
-        # it, clear of the gate stub.
-        if {$type eq "pmos" && $width > 2 * (20.0 - $tap_gap) - 0.5} {
+        # A device longer than the latch-up distance (20 um to a tie: LU.a for a pMOS and
+        # its well tie, LU.b for an nMOS and its substrate tie) has its middle out of reach
+        # of the ties at its ends, so the next tie is bent back over it, clear of the gate stub.
+        if {$width > 2 * (20.0 - $tap_gap) - 0.5} {
             set next [lindex $layout [expr {$index + 1}]]
             if {$orient ne "up" || $fingers != 1 || [lindex $next 0] ne "tap"} {
                 error "$kind is too long for its well ties"
             }
             set tx [expr {$x0 + [lindex $next 1]}]
             set sy [expr {$core_y + $finger_w + 1.0}]
-            tie pmos $tx $core_y [expr {$tx + $tap_width}] [expr {$sy + $tap_width}]
-            tie pmos [expr {$gx + 1.0}] $sy [expr {$tx + $tap_width}] [expr {$sy + $tap_width}]
+            tie $type $tx $core_y [expr {$tx + $tap_width}] [expr {$sy + $tap_width}]
+            tie $type [expr {$gx + 1.0}] $sy [expr {$tx + $tap_width}] [expr {$sy + $tap_width}]
         }
     }
 
