@@ -57,6 +57,11 @@ VPACER pace_ramp 0 pulse(0 1 0 10n 10n 10n 40n 30)
 RPACER pace_ramp 0 1k
 VPACEW pace_wake 0 pulse(0 1 4.9u 10n 10n 10n 40n 240)
 RPACEW pace_wake 0 1k
+* A breakpoint every 1 ns from 5.25 to 5.45 us, across the bias cell's release of CORE_RST,
+* where the run gate of the phase logic switches in 50 ps. With 5 ns steps the run at ss_cold
+* stopped at 5.347 us (Design failures, Stop at the release of CORE_RST in offset).
+VPACEL pace_release 0 pulse(0 1 5.25u 1n 1n 1n 4n 50)
+RPACEL pace_release 0 1k
 * READY at 13.85 us, and two cycles from the first handover 1 us after it
 .tran 10n 26.5u uic
 .save v(inp) v(out) v(ready) v(vdd) v(xdut.ph1h) v(xdut.ph1hb) v(xdut.ph2h) v(xdut.ph2hb)

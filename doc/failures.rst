@@ -930,6 +930,10 @@ at 5.349 us: the PH1 driver's level shifter, with ls_a at -99 V and ls_b at 4.5 
 halves' switches on PH1H after it. The steps had doubled from the last 10 ns breakpoint to
 2.5 ns, and the next one crossed the release, where the run gate of the phase logic switches in
 50 ps. Fix: a breakpoint every 1 ns from 5.25 to 5.45 us in the offset deck, across the release
-at every corner (5.30 us at tt, 5.35 us at ss_cold). The copy then ran through to 6.5 us. The
-thd, follow and wakeup decks ran through the same release at every corner and sample in that
-release run and keep their 10 ns breakpoints there.
+at every corner (5.30 us at tt, 5.35 us at ss_cold). The copy then ran through to 6.5 us.
+In the second release run of 2026-12-26, with one more substrate tie in the drawn half (over
+the nMOS keep-alive), follow at ss_cold stopped at 5.347 us, on the same release; that stop was
+not traced with the log. The follow deck has the same breakpoints now, and a copy of the
+stopped run with them ran through; ``signoff sim`` of follow then met every row at the three
+corners. The thd and wakeup decks ran through the same release at every corner and sample in
+both release runs and keep their 10 ns breakpoints there.
