@@ -217,8 +217,8 @@ it would on chip.
 Two effects of the switching reach the pins and are worth knowing when the ADC's sampling is
 timed. With the input at mid-supply, the input switches kick INP for about a nanosecond at each
 handover with the 1 kOhm source; the row ``function``, which compares OUT with the pin and so
-reads mostly this kick, gives 3.11 mV at tt, 2.38 mV at ss_cold and 4.38 mV at ff_hot (release
-run of 2026-12-26). With the input at mid-supply, OUT moves by about 0.1 mV at each handover
+reads mostly this kick, gives 3.11 mV at tt, 2.38 mV at ss_cold and 4.38 mV at ff_hot (follow run
+of 2026-12-26 after its deck's fix, see Results). With the input at mid-supply, OUT moves by about 0.1 mV at each handover
 (Design failures, Handover kick at the output), every 2.5 us. Both kicks grow toward either
 rail, where one device of each CMOS input switch is off and its channel charge is not
 cancelled; the project has not measured them there.
@@ -240,25 +240,27 @@ only, so IREF is not in its figure; switch the reference source off to save it. 
 the bias starts at once, the sequencer synchronises PD, waits, zeroes both halves together for
 2.5 us and then releases the output with half A in the signal path and asserts READY. In the
 wakeup runs OUT stayed within 0.5 mV of its final value from 9.68 us after PD fell at tt, 10.18
-us at ss_cold and 11.25 us at ff_hot (row ``wakeup``, release run of 2026-12-26). The capacitors
+us at ss_cold and 11.25 us at ff_hot (row ``wakeup``, second release run of 2026-12-26). The capacitors
 are shorted in power-down, so a wake-up does not depend on what they held before (Wake-up from
 charged offset capacitors).
 
 Results
 -------
 
-The figures come from the release run of 2026-12-26 (``signoff run signoff/danpong.toml
---release`` on the committed project, outside CI) at the three corners, except those of the row
-``offset``: one offset run of that release run stopped, the deck was fixed (Design failures,
-Stop at the release of CORE_RST in offset), and that row comes from ``signoff sim
-signoff/danpong.toml offset --corner tt,ss_cold,ff_hot`` on the committed project of the same
-day, with fixed-seed mismatch samples where a row asks for them. Min and max are taken over every corner and sample of a row,
+The figures come from the second release run of 2026-12-26 (``signoff run
+signoff/danpong.toml --release`` on the committed project, outside CI, with the substrate tie
+over the nMOS keep-alive in the drawn half) at the three corners, with fixed-seed mismatch
+samples where a row asks for them, except those of the rows ``function``,
+``function_handovers``, ``nonoverlap_min`` and ``nonoverlap_max``: the follow run at ss_cold of
+that release run stopped, the deck was fixed (Design failures, Stop at the release of CORE_RST
+in offset), and those rows come from ``signoff sim signoff/danpong.toml follow --corner
+tt,ss_cold,ff_hot`` on the committed project of the same day. Min and max are taken over every corner and sample of a row,
 and typ is the value at tt without mismatch, so a row judged on mismatch samples alone has no
 typ. The netlist column is what the run's values file says. Note that signoff labels every
 figure of this configuration "schematic", although every bench of the whole circuit simulates
 the drawn half from its extracted netlist (capacitance only), with the bias, drivers and output
 stage as schematics. The logic's rows read "configured". A row that is not on the project's
-pending list passed in that run (the row ``offset`` in the offset run), and a row on the list is marked as not met, with the best
+pending list passed in that run (the follow rows in the follow run), and a row on the list is marked as not met, with the best
 figure of its reason. The drawn half is also signed off on its own, with DRC, LVS and its own
 offset row, in its own configuration, which passed in the same release run.
 
@@ -354,8 +356,9 @@ the circuit (Design failures, Collapse masks kept out of the whole circuit).
 The list also holds what is not a row of the specification: the start-up run at the crossing
 ss_cold_bcs, which stops (Crossings), a glitch of CORE_RST after power-down release at ff_hot,
 the run time of the sign-off (90 minutes on 8 cores for the whole circuit against 30, and 424.2
-CPU-minutes against 200, in the release run of 2026-12-26), and the model bench's 774 s of
-analysis at tt against the 5 CPU-minute budget of a bench run. The loop holds 3 MHz and 55
+CPU-minutes against 200, in the first release run of 2026-12-26; the second took 73 minutes and
+416.6 CPU-minutes), and the model bench's 774 s of analysis at tt (842.9 s in the second)
+against the 5 CPU-minute budget of a bench run. The loop holds 3 MHz and 55
 deg at every crossing: 3.29 MHz and 77.5 deg at ff_hot_wcs and 6.09 MHz and 68.1 deg at
 ss_cold_bcs (make crossings of 2026-12-26), 4.02 MHz and 65.6 deg at ff_hot_3v0 and 5.08 MHz and 80.5 deg at
 ss_cold_3v6. In that make crossings the loop runs at ff_hot_3v0 and ss_cold_3v6 reached
@@ -368,8 +371,8 @@ Curves
 ------
 
 The curves are drawn by ``make datasheet-plots`` (``scripts/datasheet_plots.tcl``) from the
-records that the benches write in a sign-off run's folder, here the release run of 2026-12-26,
-and for the offset curve that offset run of the same day.
+records that the benches write in a sign-off run's folder, here the second release run of
+2026-12-26.
 Each title names the run.
 
 .. figure:: datasheet_thd.png

@@ -55,27 +55,29 @@ cells/danpong.spice.
 
 The full table, with min, typ and max of every row over the corners and mismatch samples, the
 stretch rows, the rows not met and the curves, is in the datasheet, doc/datasheet.rst. The
-figures below are from the release run of 2026-12-26 (`signoff run --release` on each
+figures below are from the second release run of 2026-12-26 (`signoff run --release` on each
 configuration, outside CI), with the drawn half extracted (capacitance only) in every bench of
-the whole circuit and the bias, drivers and output stage as schematics. In that run one of the
-24 offset runs stopped (Design failures, Stop at the release of CORE_RST in offset); the offset
-deck was fixed, and the row offset comes from `signoff sim signoff/danpong.toml offset --corner
-tt,ss_cold,ff_hot` on the committed project of the same day (ss_cold sample 3 then ran through),
-every other row from the release run. Mismatch figures are the
+the whole circuit and the bias, drivers and output stage as schematics. In that run the follow
+run at ss_cold stopped (Design failures, Stop at the release of CORE_RST in offset); the follow
+deck was fixed, and the rows function, function_handovers, nonoverlap_min and nonoverlap_max come from `signoff sim
+signoff/danpong.toml follow --corner tt,ss_cold,ff_hot` on the committed project of the same
+day, every other row from the release run. Mismatch figures are the
 worst of the row's fixed-seed samples. The design failure notes (doc/failures.rst) give the cause
 of each miss, and signoff/pending lists every row that is not met, with its reason.
 
 The last lines of that release run were:
 
 ```
-SIGNOFF FAIL danpong (not signed off): 2 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF FAIL danpong (not signed off): 1 passed; failed: spec, faults; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 SIGNOFF PASS danpong_half: 6 passed; not applicable: lef, rebuilt, goals
 ```
 
 The whole circuit fails at release because two of its rows stand open on the pending list,
-those marked pending in the tables below, and because the offset row had no figure at ss_cold
-sample 3 in that run; 28 of its 31 items passed. Its five planted faults were caught, and so
-was the drawn half's layout fault.
+those marked pending in the tables below, and because the follow rows (function,
+function_handovers, nonoverlap_min, nonoverlap_max) had no figure at ss_cold in that run; 25 of
+its 31 items passed. Four of its five planted faults were caught; the fifth,
+clamp_gate_on_release, is judged by the row function, which had failed without the fault, so
+that run could not judge it. The drawn half's layout fault was caught.
 
 | row | limit | tt | ss_cold | ff_hot | state | source |
 |---|---|---|---|---|---|---|
@@ -117,10 +119,11 @@ The project's own rows, from the design review and the plan:
 Every row now has a figure at every corner it names. The startup, powerdown and supply runs,
 which stopped with "timestep too small" before, were traced to the model evaluation that ran
 away, and their decks now step finely across exactly those edges (Design failures, Stops at the
-release of CORE_RST and at clock edges). The release run of 2026-12-26 took 90 minutes on 8
+release of CORE_RST and at clock edges). The first release run of 2026-12-26 took 90 minutes on 8
 cores for the whole circuit (59 for its rows, 31 for its planted faults, which shared the cores
 with other runs), and 424.2 CPU-minutes of analysis, against the 30 minutes and 200 CPU-minutes
-that the project allows (the second release run of 2026-12-25, 50 minutes and 278.9); both are
+that the project allows (the second release run of 2026-12-25, 50 minutes and 278.9; the second
+release run of 2026-12-26, 73 minutes and 416.6, with other runs sharing the cores for part of it); all are
 listed, with the model bench's 774 s at tt against the 5 CPU-minute budget of a bench run.
 
 `make crossings` runs each block's shortest bench at the crossings of the specification's
