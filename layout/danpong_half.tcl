@@ -538,7 +538,7 @@ proc row {name type orient well align units y_floor} {
         if {$width > 2 * (20.0 - $tap_gap) - 0.5} {
             set next [lindex $layout [expr {$index + 1}]]
             if {$orient ne "up" || $fingers != 1 || [lindex $next 0] ne "tap"} {
-                error "$kind is too long for its well ties"
+                error "$kind is too long for the ties at its ends"
             }
             set tx [expr {$x0 + [lindex $next 1]}]
             set sy [expr {$core_y + $finger_w + 1.0}]
